@@ -1,5 +1,7 @@
 # savquad build and checks
 PYTHON ?= python3
+# measured by the modulator bench at tt (run_minutes), see the README
+MODULATOR_MINUTES := 50
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out signoff/corners.toml signoff/savquad.limits.toml,$(CONFIGS))
 
@@ -28,6 +30,7 @@ logic: sequencer
 
 # whole modulator at the typical corner, with its spectrum
 modulator: all
+	@echo "The whole modulator runs 608 clock cycles on transistors: about $(MODULATOR_MINUTES) minutes at tt on one core here."
 	signoff sim signoff/savquad.toml modulator --corner tt
 	$(PYTHON) tools/plot_spectrum.py build/signoff/savquad.sim.modulator doc/modulator_tt_spectrum.png
 

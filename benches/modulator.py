@@ -5,6 +5,7 @@ import argparse
 import os
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -27,10 +28,16 @@ START = 5e-9
 # reset, which clears the integrators, is held until the bias lines have settled
 RELEASE = 32
 
+# Trapezoidal steps at reltol=1e-3 keep the decisions of a gear run at reltol=1e-4 in a third of
+# the time. chgtol must lie below a kit logic gate's charge (a few fC): at the default 10 fC the
+# step control did not see the clock generator's own edges and stepped across one, and the run
+# stopped on 'timestep too small'.
+SETTINGS = "method=trap reltol=1e-3 chgtol=1e-16"
+MAX_STEP = 0.5e-9
+
 DECK = """savquad whole modulator, {cycles} cycles
 .include "{header}"
-* 1e-3 moved the stage outputs by at most 0.64 mV against 1e-4 over the first cycles, and halves the run
-.option reltol=1e-3
+.option {settings}
 .include "{netlist}"
 .include "{kit_cells}"
 .include "{root}/spice/savquad.spice"
@@ -74,7 +81,7 @@ CLOAD dout_q 0 5f
 set num_threads=1
 save v(dout) i(vdda) i(vddd) i(vrefp) i(vrefn) i(vcms) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 * no operating point: the switched-capacitor nodes have no DC path, so the run starts from the ramp
-tran 0.1n {stop} 0 0.5n uic
+tran 0.1n {stop} 0 {max_step} uic
 meas tran qa integ i(vdda) from={record} to={stop}
 meas tran qd integ i(vddd) from={record} to={stop}
 meas tran qrp integ i(vrefp) from={record} to={stop}
@@ -100,12 +107,13 @@ def input_samples(cycles):
     return AMPLITUDE * np.sin(2 * np.pi * TONE * (instants - START))
 
 
-def write_deck(folder, cycles, lead_in):
+def write_deck(folder, cycles, lead_in, settings, max_step):
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
     stop = cycle_start(cycles) + 0.2e-9
     text = DECK.format(
         cycles=cycles, kit_cells=KIT_CELLS, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
+        settings=settings, max_step=max_step,
         vdd=vdd, vddd=vddd, vcm=VCM, half=AMPLITUDE * VREF / 2, minus_half=-AMPLITUDE * VREF / 2, tone=TONE,
         start=START, high=PERIOD / 2 - 100e-12, period=PERIOD, release=cycle_start(RELEASE), release_end=cycle_start(RELEASE) + 100e-12,
         stop=stop, record=cycle_start(lead_in), folder=folder)
@@ -118,17 +126,22 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--cycles", type=int, default=512, help="recorded cycles")
     parser.add_argument("--lead-in", type=int, default=96)
+    parser.add_argument("--settings", default=SETTINGS, help="simulator options, for comparing settings")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP, help="largest time step in seconds")
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     total = args.lead_in + args.cycles
 
-    deck, vdd, vddd = write_deck(folder, total, args.lead_in)
+    deck, vdd, vddd = write_deck(folder, total, args.lead_in, args.settings, args.max_step)
     log = folder / "modulator.log"
+    began = time.monotonic()
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", str(deck)], stdout=stream, stderr=subprocess.STDOUT, cwd=folder)
+    minutes = (time.monotonic() - began) / 60
     text = log.read_text(errors="replace")
     if done.returncode != 0 or "Timestep too small" in text or "simulation(s) aborted" in text:
         sys.exit(f"ngspice failed (exit {done.returncode}); see {log}")
+    effort = measure.read_counts(text, {"points": "Transient timepoints", "iterations": "Transient iterations"})
 
     times, levels, stages = measure.read_wrdata(folder / "dout.txt", columns=3)
     instants = [cycle_start(n) + 0.75 * PERIOD for n in range(total)]
@@ -157,6 +170,15 @@ def main():
         print(f"power_{name}_mw = {watts * 1e3:.4f}")
     print(f"power_mw = {sum(powers.values()) * 1e3:.4f}")
     print(f"ones_fraction = {np.mean(record > 0):.4f}")
+    print(f"run_minutes = {minutes:.2f}")
+    print(f"points_per_cycle = {effort['points'] / total:.1f}")
+    print(f"iterations_per_point = {effort['iterations'] / effort['points']:.2f}")
+
+    # stage outputs just before each strobe, for comparing runs cycle by cycle
+    ends = [cycle_start(n + 1) - 0.5e-9 for n in range(total)]
+    np.savetxt(folder / "states.txt", np.column_stack([range(total), bits, np.interp(ends, times, stages[0]),
+                                                       np.interp(ends, times, stages[1])]),
+               fmt=["%d", "%d", "%.6f", "%.6f"], header="cycle decision v1 v2 (end of P2)")
     recorded = times >= cycle_start(args.lead_in)
     print(f"swing1_vref = {np.max(np.abs(stages[0][recorded])) / VREF:.4f}")
     print(f"swing2_vref = {np.max(np.abs(stages[1][recorded])) / VREF:.4f}")

@@ -64,3 +64,24 @@ Sequencer in RTL lost its toggles in the whole circuit
    swapped and the loop ran away. A toggle that is clocked twice stays where it was: ngspice backs up
    and repeats rejected time steps around the clock edges, and the co-simulated Icarus cannot take an
    edge back. The bench runs the sequencer's kit-cell netlist again.
+
+Sequencer as XSPICE gates slowed the whole circuit down
+   To cut the 220 MOS of the kit-cell sequencer, its synthesised netlist was written as ngspice's
+   own XSPICE gates and flip-flops (d_dff, d_and and so on) with the kit cells' delays simulated at
+   the corner, behind kit inverters at every port. The loop ran as with the kit cells (decisions
+   equal and stage outputs within 4 mV for the first 26 active cycles at tt), but the run took
+   longer. In a 16-cycle run at tt the time points rose from 2,816 to 6,843 and the Newton
+   iterations from 13,281 to 26,800: every event makes the analog solver stop at it and restart
+   with a short step, and those restarts fall in the busiest part of each phase edge. The modulator
+   bench keeps the kit-cell sequencer.
+
+RC stage-2 select delay stopped the whole-circuit run
+   To save the 64 MOS of the eight sg13g2_dlygate4sd3 cells that hold stage 2 on its old
+   capacitor, the delay was built as an rhigh resistor into a 100 fF MIM capacitor, squared up by
+   two inverters. The clocks bench met every row with it (3.1 ns after the strobe at ff_cold,
+   7.1 ns at ss_cold), and a 64-cycle run was 15% faster. But the whole-circuit runs stopped on
+   'timestep too small' at tt, ss_hot and ff_cold, each time 2 to 4 ns into a cycle while the slow
+   ramp ran into the first inverter, with Newton iterating 1,414 times on the last time point. An ideal 30 kohm
+   resistor in place of rhigh failed the same way, and neither gear integration nor damped
+   trapezoidal integration (xmu 0.3 and 0.4) cured it reliably. The delay cells are back; they met
+   64 cycles at ff_cold where the RC delay had failed.

@@ -46,6 +46,17 @@ def read_measures(text, names):
     return found
 
 
+def read_counts(text, labels):
+    """{key: count} of lines 'LABEL = N' that ngspice's rusage prints; a missing one raises."""
+    found = {}
+    for key, label in labels.items():
+        match = re.search(rf"(?m)^{re.escape(label)}\s*=\s*(\d+)\s*$", text)
+        if not match:
+            raise ValueError(f"no '{label}' in the simulator's log")
+        found[key] = int(match[1])
+    return found
+
+
 def source_power(supplies, seconds):
     """Mean power delivered by each source, from its voltage and the charge ngspice integrated.
 

@@ -57,3 +57,11 @@ def test_wrdata_with_several_vectors(tmp_path):
     assert list(first) == [1, 4] and list(others[1]) == [3, 6]
     with pytest.raises(ValueError):
         measure.read_wrdata(path, columns=2)
+
+
+def test_counts_are_read_and_a_missing_one_raises():
+    text = "Transient iterations = 10134\n\nTransient iterations for the last time point = 0\nTransient timepoints = 5068\n"
+    labels = {"points": "Transient timepoints", "iterations": "Transient iterations"}
+    assert measure.read_counts(text, labels) == {"points": 5068, "iterations": 10134}
+    with pytest.raises(ValueError):
+        measure.read_counts(text.replace("timepoints", "steps"), labels)
