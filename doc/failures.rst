@@ -85,3 +85,12 @@ RC stage-2 select delay stopped the whole-circuit run
    resistor in place of rhigh failed the same way, and neither gear integration nor damped
    trapezoidal integration (xmu 0.3 and 0.4) cured it reliably. The delay cells are back; they met
    64 cycles at ff_cold where the RC delay had failed.
+
+Whole-circuit run stopped on 'timestep too small'
+   With trapezoidal steps at reltol=1e-3 the 608-cycle runs stopped at ss_cold in cycle 55 and at
+   ss_hot in cycle 147, with Newton failing on every step down to 1e-21 s ("trouble with node vcm").
+   The last accepted step was 0.29 ns long and held a whole edge of stage 2's capacitor select
+   (B2X from 1.10 V to 0.10 V). The time-step control weighs each charge against chgtol, which
+   defaults to 10 fC, more than the gate charge of a kit logic cell, so the self-timed edges of the
+   clock generator's stage-2 path were invisible to it. gmin=1e-10 did not help, and looser
+   tolerances (chgtol=1e-13, abstol=1e-10, vntol=1e-5) failed sooner, in cycle 46. The modulator bench now sets chgtol=1e-16.
