@@ -1,11 +1,12 @@
-ota_loop: phase margins of the integrator loops and of the OTA common-mode loop
+ota_loop: phase margins of the integrator loops, the OTA common-mode loops and the cascode regulators
 
 * The open refresh capacitors float at DC, so every node gets 1 Tohm to ground.
 .option rshunt=1e12
 
 .param period=23.364n half={period/2} gap=0.4n edge=100p
 .param clocks=1 target1=0.55 target2=0.55 target3=0.55
-.param vinj=0 iinj=0 cmcinj=0 cmoinj=0
+.param cmcset1=0.4 cmcset2=0.4 cmcset3=0.4
+.param vinj=0 iinj=0 cmcinj=0 cmoinj=0 reginj=0 regcur=0
 
 * supplies and bias
 VDDA vdda 0 {vdd}
@@ -44,8 +45,21 @@ BHOLD2 hold2 0 v=v(vbn1)+100*((v(o2p)+v(o2n))/2-{target2})
 RCMC3 cmc3 hold3 1g
 BHOLD3 hold3 0 v=v(vbn2)+100*((v(o3p)+v(o3n))/2-{target3})
 
+* starting point for the AC operating points
+* With the clocks stopped, CMC rests on pA of switch leakage across 1 Gohm while the output
+* common mode moves 1000 times as much. Newton found no operating point from zero at ff_cold, so
+* CMC and the outputs start from their clocked values.
+.nodeset v(cmc1)={cmcset1} v(cmc2)={cmcset2} v(cmc3)={cmcset3}
+.nodeset v(o1p)={target1} v(o1n)={target1} v(o2p)={target2} v(o2n)={target2}
+.nodeset v(o3p)={target3} v(o3n)={target3}
+
 * stage 1 in its integration phase
-XOTA1 a1p a1n o1p o1n cmc1 vcm ph1 ph2 ph1b ph2b vbp1 vbpc1 vbnc1 vbn1 vdda 0 ota
+* The P regulator loop is opened between its fold node and its sense pin. The N side is its
+* mirror image and is closed.
+XOTA1 r1p f1n f1p f1n a1p a1n o1p o1n cmc1 vcm ph1 ph2 ph1b ph2b vbp1 vbpc1 vbnc1 vbn1 vdda 0
++ ota_core
+VREG1 r1p f1p dc 0 ac {reginj}
+IREG1 0 r1p dc 0 ac {regcur}
 
 * loop probes between the summing nodes and the OTA inputs
 * The summing nodes are held through 10 Mohm, not 1 Gohm, because the leakage of the closed
@@ -128,11 +142,17 @@ CW2CP co2p 0 150f
 CW2CN co2n 0 150f
 
 * stage 2 in its integration phase at its own bias
-XOTA3 a3p a3n o3p o3n cmc3 vcm ph1 ph2 ph1b ph2b vbp2 vbpc2 vbnc2 vbn2 vdda 0 ota
+XOTA3 r3p f3n f3p f3n a3p a3n o3p o3n cmc3 vcm ph1 ph2 ph1b ph2b vbp2 vbpc2 vbnc2 vbn2 vdda 0
++ ota_core
+VREG3 r3p f3p dc 0 ac {reginj}
+IREG3 0 r3p dc 0 ac {regcur}
 VPRB3P a3n s3p dc 0 ac {vinj}
 VPRB3N a3p s3n dc 0 ac {vinj} 180
 IPRB3P 0 a3n dc 0 ac {iinj}
 IPRB3N 0 a3p dc 0 ac {iinj} 180
+ICMC3 0 cmc3 dc 0 ac {cmcinj}
+ICMO3P 0 o3p dc 0 ac {cmoinj}
+ICMO3N 0 o3n dc 0 ac {cmoinj}
 RSUM3P s3p vcmi 10meg
 RSUM3N s3n vcmi 10meg
 
@@ -176,6 +196,9 @@ meas tran ocm1 avg cm1 from=537.4n to=560.7n
 meas tran ocm2 avg cm2 from=537.4n to=560.7n
 meas tran ocm3 avg cm3 from=537.4n to=560.7n
 meas tran vcm_clocked_v avg v(vcm) from=537.4n to=560.7n
+meas tran cmc1_clocked_v avg v(cmc1) from=537.4n to=560.7n
+meas tran cmc2_clocked_v avg v(cmc2) from=537.4n to=560.7n
+meas tran cmc3_clocked_v avg v(cmc3) from=537.4n to=560.7n
 let error1 = abs(ocm1 - vcm_clocked_v)
 let error2 = abs(ocm2 - vcm_clocked_v)
 let error3 = abs(ocm3 - vcm_clocked_v)
@@ -187,6 +210,9 @@ alterparam clocks=0
 alterparam target1=$&ocm1
 alterparam target2=$&ocm2
 alterparam target3=$&ocm3
+alterparam cmcset1=$&cmc1_clocked_v
+alterparam cmcset2=$&cmc2_clocked_v
+alterparam cmcset3=$&cmc3_clocked_v
 alterparam vinj=1
 alterparam cmcinj=1
 reset
@@ -200,6 +226,21 @@ alterparam iinj=1
 alterparam cmoinj=1
 reset
 ac dec 40 100k 10g
+set iplot = $curplot
+
+* regulator loops, voltage then current injection at the P sense pins
+alterparam iinj=0
+alterparam cmoinj=0
+alterparam reginj=1
+reset
+ac dec 40 100k 10g
+set rvplot = $curplot
+alterparam reginj=0
+alterparam regcur=1
+reset
+ac dec 40 100k 10g
+set riplot = $curplot
+setplot $iplot
 
 * differential loops, T = (Tv Ti - 1)/(Tv + Ti + 2)
 let tv1 = -({$vplot}.v(s1n) - {$vplot}.v(s1p))/({$vplot}.v(a1p) - {$vplot}.v(a1n))
@@ -217,6 +258,17 @@ let t3 = (tv3*ti3 - 1)/(tv3 + ti3 + 2)
 let forward = ({$vplot}.v(o1p) + {$vplot}.v(o1n))/(2*{$vplot}.v(cmc1))
 let return = 2*v(cmc1)/(v(o1p) + v(o1n))
 let tcm = -forward*return
+let forward3 = ({$vplot}.v(o3p) + {$vplot}.v(o3n))/(2*{$vplot}.v(cmc3))
+let return3 = 2*v(cmc3)/(v(o3p) + v(o3n))
+let tcm3 = -forward3*return3
+
+* regulator loops, T = (Tv Ti - 1)/(Tv + Ti + 2)
+let rtv1 = -{$rvplot}.v(f1p)/{$rvplot}.v(r1p)
+let rti1 = {$riplot}.i(vreg1)/(1 - {$riplot}.i(vreg1))
+let treg1 = (rtv1*rti1 - 1)/(rtv1 + rti1 + 2)
+let rtv3 = -{$rvplot}.v(f3p)/{$rvplot}.v(r3p)
+let rti3 = {$riplot}.i(vreg3)/(1 - {$riplot}.i(vreg3))
+let treg3 = (rtv3*rti3 - 1)/(rtv3 + rti3 + 2)
 
 let t1_db = db(t1)
 let t1_deg = 180/pi*ph(t1)
@@ -226,20 +278,39 @@ let t3_db = db(t3)
 let t3_deg = 180/pi*ph(t3)
 let tcm_db = db(tcm)
 let tcm_deg = 180/pi*ph(tcm)
+let tcm3_db = db(tcm3)
+let tcm3_deg = 180/pi*ph(tcm3)
+let treg1_db = db(treg1)
+let treg1_deg = 180/pi*ph(treg1)
+let treg3_db = db(treg3)
+let treg3_deg = 180/pi*ph(treg3)
 meas ac ugf_hz when t1_db=0
 meas ac phase1 find t1_deg when t1_db=0
 meas ac phase2 find t2_deg when t2_db=0
 meas ac phase3 find t3_deg when t3_db=0
 meas ac phase_cm find tcm_deg when tcm_db=0
 meas ac cm_ugf_hz when tcm_db=0
+meas ac phase_cm3 find tcm3_deg when tcm3_db=0
+meas ac cm3_ugf_hz when tcm3_db=0
+meas ac phase_reg1 find treg1_deg when treg1_db=0
+meas ac reg1_ugf_hz when treg1_db=0
+meas ac phase_reg3 find treg3_deg when treg3_db=0
+meas ac reg3_ugf_hz when treg3_db=0
 meas ac loop_gain_1mhz_db find t1_db at=1meg
 * A principal phase above zero at the crossover lies past -180 degrees.
 let pm_deg = 180 + phase1 - 360*(phase1 gt 0)
 let pm_p1_deg = 180 + phase2 - 360*(phase2 gt 0)
 let pm_stage2_deg = 180 + phase3 - 360*(phase3 gt 0)
 let cm_pm_deg = 180 + phase_cm - 360*(phase_cm gt 0)
+let cm_pm_stage2_deg = 180 + phase_cm3 - 360*(phase_cm3 gt 0)
+let reg_pm_deg = 180 + phase_reg1 - 360*(phase_reg1 gt 0)
+let reg_pm_stage2_deg = 180 + phase_reg3 - 360*(phase_reg3 gt 0)
 let ugf_mhz = ugf_hz/1e6
 let cm_ugf_mhz = cm_ugf_hz/1e6
+let cm_ugf_stage2_mhz = cm3_ugf_hz/1e6
+let reg_ugf_mhz = reg1_ugf_hz/1e6
+let reg_ugf_stage2_mhz = reg3_ugf_hz/1e6
 print pm_deg pm_p1_deg pm_stage2_deg cm_pm_deg ugf_mhz cm_ugf_mhz
+print cm_pm_stage2_deg cm_ugf_stage2_mhz reg_pm_deg reg_ugf_mhz reg_pm_stage2_deg reg_ugf_stage2_mhz
 .endc
 .end

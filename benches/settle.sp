@@ -1,7 +1,8 @@
 savquad first integrator settling, swap in P1 and integration in P2
 * The loop runs closed with the 0.35 FS tone, integrator2 as stage 1's sampling load, clocked by the
 * clock generator and sequencer. settle_post.py times the cycles with the largest swap and
-* integration steps among cycles 40 to 70, after start-up.
+* integration steps among cycles 40 to 70, after start-up, each up to the fall of its early
+* phase (P1E, P2E), where the charge is frozen.
 .include "../spice/integrator1.spice"
 .include "../spice/integrator2.spice"
 .param vdd=1.2 vddd=1.2 period=23.364n start=5n
@@ -48,10 +49,10 @@ XI2 v1p v1n vrefp vrefn vcm vcmi v2p v2n cmc2 p1 p1b p1e p2 p2b p2e d d_n db db_
 XCMP v2n v2p strobe comp comp_b vdda 0 comparator
 
 .control
-save v(v1p) v(v1n) v(p1) v(p2)
+save v(v1p) v(v1n) v(p2) v(p1e) v(p2e)
 tran 20p 1687.2n 0 0.5n uic
 let v1 = v(v1p) - v(v1n)
-linearize v1 v(p1) v(p2)
-wrdata settle.txt v1 v(p1) v(p2)
+linearize v1 v(p2) v(p1e) v(p2e)
+wrdata settle.txt v1 v(p2) v(p1e) v(p2e)
 .endc
 .end

@@ -21,27 +21,33 @@ def edges(times, level, threshold, rising):
     return np.array([times[i] + (times[i + 1] - times[i]) * (threshold - level[i]) / (level[i + 1] - level[i]) for i in index])
 
 
-def cycle_windows(times, p1, p2, supply, cycle):
-    """(start, end of P1, start of P2, end of P2) of a cycle, from the phase waveforms."""
+def cycle_windows(times, p2, p1e, p2e, supply, cycle):
+    """(start of the cycle, P1E falling, P2 rising, next P2E falling) of a cycle.
+
+    Each phase is timed up to the fall of its early phase, which opens the summing-node switches
+    and freezes the charge. P1 and P2 fall a few gates later and kick the output.
+    """
     begin, finish = START + cycle * PERIOD, START + (cycle + 1) * PERIOD
-    p1_falls = [t for t in edges(times, p1, supply / 2, False) if begin < t < finish]
+    p1e_falls = [t for t in edges(times, p1e, supply / 2, False) if begin < t < finish]
     p2_rises = [t for t in edges(times, p2, supply / 2, True) if begin < t < finish]
-    if len(p1_falls) != 1 or len(p2_rises) != 1:
-        raise ValueError(f"cycle {cycle} has {len(p1_falls)} P1 falling and {len(p2_rises)} P2 rising edges")
-    # P2 ends just after the next cycle begins
-    p2_falls = [t for t in edges(times, p2, supply / 2, False) if t > p2_rises[0]]
-    if not p2_falls:
+    if len(p1e_falls) != 1 or len(p2_rises) != 1:
+        raise ValueError(f"cycle {cycle} has {len(p1e_falls)} P1E falling and {len(p2_rises)} P2 rising edges")
+    if not p1e_falls[0] < p2_rises[0]:
+        raise ValueError(f"P1E of cycle {cycle} falls after P2 rises")
+    # P2E falls just after the next cycle begins
+    p2e_falls = [t for t in edges(times, p2e, supply / 2, False) if t > p2_rises[0]]
+    if not p2e_falls:
         raise ValueError(f"P2 of cycle {cycle} never ends in the run")
-    return begin, p1_falls[0], p2_rises[0], p2_falls[0]
+    return begin, p1e_falls[0], p2_rises[0], p2e_falls[0]
 
 
-def largest_steps(times, output, p1, p2, supply, cycles):
+def largest_steps(times, output, p2, p1e, p2e, supply, cycles):
     """Settling of the cycle with the largest swap step and of the one with the largest integration step."""
     swaps, integrations = [], []
     for cycle in cycles:
-        begin, p1_fall, p2_rise, p2_fall = cycle_windows(times, p1, p2, supply, cycle)
-        swaps.append((cycle, *settle_time(times, output, begin, p1_fall)))
-        integrations.append((cycle, *settle_time(times, output, p2_rise, p2_fall)))
+        begin, p1e_fall, p2_rise, p2e_fall = cycle_windows(times, p2, p1e, p2e, supply, cycle)
+        swaps.append((cycle, *settle_time(times, output, begin, p1e_fall)))
+        integrations.append((cycle, *settle_time(times, output, p2_rise, p2e_fall)))
     swap = max(swaps, key=lambda found: abs(found[2]))
     integration = max(integrations, key=lambda found: abs(found[2]))
     return swap, integration
@@ -51,10 +57,10 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     supply = float(os.environ.get("SIGNOFF_VDDD", os.environ.get("SIGNOFF_VDD", "1.2")))
     table = np.loadtxt(folder / "settle.txt", ndmin=2)
-    if table.shape[1] != 6:
-        sys.exit("settle.txt needs three vectors")
-    times, output, p1, p2 = table[:, 0], table[:, 1], table[:, 3], table[:, 5]
-    swap, integration = largest_steps(times, output, p1, p2, supply, range(FIRST, LAST + 1))
+    if table.shape[1] != 8:
+        sys.exit("settle.txt needs four vectors")
+    times, output, p2, p1e, p2e = (table[:, column] for column in (0, 1, 3, 5, 7))
+    swap, integration = largest_steps(times, output, p2, p1e, p2e, supply, range(FIRST, LAST + 1))
     print(f"swap_cycle = {swap[0]}")
     print(f"swap_step_v = {swap[2]:.4f}")
     print(f"t_swap_ns = {swap[1] * 1e9:.4f}")

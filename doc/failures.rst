@@ -64,3 +64,21 @@ Sequencer in RTL lost its toggles in the whole circuit
    swapped and the loop ran away. A toggle that is clocked twice stays where it was: ngspice backs up
    and repeats rejected time steps around the clock edges, and the co-simulated Icarus cannot take an
    edge back. The bench runs the sequencer's kit-cell netlist again.
+
+Slow tail in the first integrator's P2
+   With the settling window ending at the early phase, the settle bench still found 10.3 ns at tt
+   against 9 ns, all in the integration phase (cycle 66, a 0.21 V step), while the swap in P1 took
+   6.2 ns. The output still moved by about 1 mV between 2 ns and 1 ns before P2E fell. The P2 kick
+   steers the whole tail into one fold node, which cuts that side's cascode off, and its regulator
+   pulls the cascode gate to 0 V. Only the regulator's 25 uA load brings the gate back, which took
+   7 ns, and the loop, whose crossover was 126 MHz rather than the planned 208 MHz, then had too
+   little time left. The OTA core now runs at 1.5 times its first currents (0.45 mA tail in
+   stage 1) and the regulator loads at twice theirs (50 uA in stage 1).
+
+No AC operating point for ota_loop at ff_cold
+   Once the cascode regulators had been widened, the AC operating point of the ota_loop bench at
+   ff_cold failed gmin and source stepping, so no phase margin had a figure there. With the clocks
+   stopped, each CMC node rests on picoamperes of switch leakage across its 1 Gohm hold, and the
+   output common mode moves about 1000 times as much as CMC. Newton found no solution from zero, and
+   the run passed or failed with the fourth digit of the hold's target. The bench now starts CMC and
+   the outputs (.nodeset) from their clocked averages.

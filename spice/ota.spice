@@ -1,47 +1,62 @@
 * ota: folded cascode with PMOS inputs, regulated NMOS cascodes and switched-capacitor CMFB
 .subckt ota INP INN OUTP OUTN CMC VCM PH1 PH2 PH1B PH2B VBP VBPC VBNC VBN VDDA VSSA
+XCORE FOLDP FOLDN FOLDP FOLDN INP INN OUTP OUTN CMC VCM PH1 PH2 PH1B PH2B VBP VBPC VBNC VBN VDDA VSSA
++ ota_core
+.ends ota
+
+* The regulators sense the fold nodes through pins of their own (SENSEP, SENSEN), so that a
+* testbench can open each regulator loop there. Every circuit uses ota, which ties them.
+.subckt ota_core SENSEP SENSEN FOLDP FOLDN INP INN OUTP OUTN CMC VCM PH1 PH2 PH1B PH2B VBP VBPC VBNC VBN
++ VDDA VSSA
 
 * tail, gm/ID 12, 0.85 uA/um, same finger as the PMOS sources
-XM0 TAIL VBP VDDA VDDA sg13_lv_pmos w=352u l=1u ng=40 as=119.7p ad=119.7p ps=731.2u pd=731.2u
+* The core runs at 1.5 times the first sizing (0.45 mA tail in stage 1). At 0.3 mA the loaded
+* stage-1 loop crossed at 126 MHz, not the planned 208 MHz, and the slewing took half the phase.
+XM0 TAIL VBP VDDA VDDA sg13_lv_pmos w=528u l=1u ng=60 as=179.5p ad=179.5p ps=1097u pd=1097u
 
 * input pair, gm/ID 15, 1.5 uA/um, fT 2.7 GHz
 * The bulk sits on the tail to keep VSG low at ss_cold.
-XM1 FOLDN INP TAIL TAIL sg13_lv_pmos w=100u l=0.26u ng=10 as=34p ad=34p ps=206.8u pd=206.8u
-XM2 FOLDP INN TAIL TAIL sg13_lv_pmos w=100u l=0.26u ng=10 as=34p ad=34p ps=206.8u pd=206.8u
+XM1 FOLDN INP TAIL TAIL sg13_lv_pmos w=150u l=0.26u ng=15 as=51p ad=51p ps=310.2u pd=310.2u
+XM2 FOLDP INN TAIL TAIL sg13_lv_pmos w=150u l=0.26u ng=15 as=51p ad=51p ps=310.2u pd=310.2u
 
-* sinks, gm/ID 12.6, 2.9 uA/um, two units of four on CMC
+* sinks, gm/ID 12.6, 2.9 uA/um, three units of six on CMC
 XM3PA FOLDP VBN VSSA VSSA sg13_lv_nmos w=25.5u l=1u ng=10 as=8.67p ad=8.67p ps=57.8u pd=57.8u
 XM3PB FOLDP VBN VSSA VSSA sg13_lv_nmos w=25.5u l=1u ng=10 as=8.67p ad=8.67p ps=57.8u pd=57.8u
-XM3PC FOLDP CMC VSSA VSSA sg13_lv_nmos w=25.5u l=1u ng=10 as=8.67p ad=8.67p ps=57.8u pd=57.8u
+XM3PC FOLDP VBN VSSA VSSA sg13_lv_nmos w=25.5u l=1u ng=10 as=8.67p ad=8.67p ps=57.8u pd=57.8u
 XM3PD FOLDP CMC VSSA VSSA sg13_lv_nmos w=25.5u l=1u ng=10 as=8.67p ad=8.67p ps=57.8u pd=57.8u
+XM3PE FOLDP CMC VSSA VSSA sg13_lv_nmos w=25.5u l=1u ng=10 as=8.67p ad=8.67p ps=57.8u pd=57.8u
+XM3PF FOLDP CMC VSSA VSSA sg13_lv_nmos w=25.5u l=1u ng=10 as=8.67p ad=8.67p ps=57.8u pd=57.8u
 XM3NA FOLDN VBN VSSA VSSA sg13_lv_nmos w=25.5u l=1u ng=10 as=8.67p ad=8.67p ps=57.8u pd=57.8u
 XM3NB FOLDN VBN VSSA VSSA sg13_lv_nmos w=25.5u l=1u ng=10 as=8.67p ad=8.67p ps=57.8u pd=57.8u
-XM3NC FOLDN CMC VSSA VSSA sg13_lv_nmos w=25.5u l=1u ng=10 as=8.67p ad=8.67p ps=57.8u pd=57.8u
+XM3NC FOLDN VBN VSSA VSSA sg13_lv_nmos w=25.5u l=1u ng=10 as=8.67p ad=8.67p ps=57.8u pd=57.8u
 XM3ND FOLDN CMC VSSA VSSA sg13_lv_nmos w=25.5u l=1u ng=10 as=8.67p ad=8.67p ps=57.8u pd=57.8u
+XM3NE FOLDN CMC VSSA VSSA sg13_lv_nmos w=25.5u l=1u ng=10 as=8.67p ad=8.67p ps=57.8u pd=57.8u
+XM3NF FOLDN CMC VSSA VSSA sg13_lv_nmos w=25.5u l=1u ng=10 as=8.67p ad=8.67p ps=57.8u pd=57.8u
 
 * NMOS cascodes, gm/ID 16, 2.8 uA/um
-XM5P OUTP GATEP FOLDP VSSA sg13_lv_nmos w=54u l=0.5u ng=20 as=18.36p ad=18.36p ps=121.6u pd=121.6u
-XM5N OUTN GATEN FOLDN VSSA sg13_lv_nmos w=54u l=0.5u ng=20 as=18.36p ad=18.36p ps=121.6u pd=121.6u
+XM5P OUTP GATEP FOLDP VSSA sg13_lv_nmos w=81u l=0.5u ng=30 as=27.54p ad=27.54p ps=182.4u pd=182.4u
+XM5N OUTN GATEN FOLDN VSSA sg13_lv_nmos w=81u l=0.5u ng=30 as=27.54p ad=27.54p ps=182.4u pd=182.4u
 
 * cascode regulators, gm/ID 29, 0.11 uA/um, loads gm/ID 12
 * A plain cascode only reaches gm/gds 19 at this low drain voltage, which caps the gain near
 * 50 dB. The regulator holds each fold node at its own VGS (0.18 V at tt, 0.28 V at ss_cold)
 * and multiplies the cascode's output resistance by its gain. VBNC, a PMOS gate bias from
-* bias_mirror, sets the regulator current (25 uA in stage 1).
-* The P2 kick on the summing nodes cuts the cascode gate off for a moment; at 5 uA its pull-up
-* took most of the phase to bring the gate back, so the loads are five units wide.
-XM6P GATEP FOLDP VSSA VSSA sg13_lv_nmos w=45u l=0.5u ng=5 as=15.3p ad=15.3p ps=93.4u pd=93.4u
-XM6N GATEN FOLDN VSSA VSSA sg13_lv_nmos w=45u l=0.5u ng=5 as=15.3p ad=15.3p ps=93.4u pd=93.4u
-XM7P GATEP VBNC VDDA VDDA sg13_lv_pmos w=30u l=1u ng=5 as=10.2p ad=10.2p ps=63.4u pd=63.4u
-XM7N GATEN VBNC VDDA VDDA sg13_lv_pmos w=30u l=1u ng=5 as=10.2p ad=10.2p ps=63.4u pd=63.4u
+* bias_mirror, sets the regulator current (50 uA in stage 1).
+* The P2 kick on the summing nodes cuts the cascode gate off while the OTA slews. The load's
+* current alone brings the gate back, so it is ten units wide: at 25 uA the gate returned
+* only 7 ns into the phase.
+XM6P GATEP SENSEP VSSA VSSA sg13_lv_nmos w=45u l=0.5u ng=5 as=15.3p ad=15.3p ps=93.4u pd=93.4u
+XM6N GATEN SENSEN VSSA VSSA sg13_lv_nmos w=45u l=0.5u ng=5 as=15.3p ad=15.3p ps=93.4u pd=93.4u
+XM7P GATEP VBNC VDDA VDDA sg13_lv_pmos w=60u l=1u ng=10 as=20.4p ad=20.4p ps=126.8u pd=126.8u
+XM7N GATEN VBNC VDDA VDDA sg13_lv_pmos w=60u l=1u ng=10 as=20.4p ad=20.4p ps=126.8u pd=126.8u
 
 * PMOS cascodes, gm/ID 13, 1.3 uA/um
-XM8P OUTP VBPC SRCP VDDA sg13_lv_pmos w=115u l=0.5u ng=20 as=39.1p ad=39.1p ps=243.6u pd=243.6u
-XM8N OUTN VBPC SRCN VDDA sg13_lv_pmos w=115u l=0.5u ng=20 as=39.1p ad=39.1p ps=243.6u pd=243.6u
+XM8P OUTP VBPC SRCP VDDA sg13_lv_pmos w=172.5u l=0.5u ng=30 as=58.65p ad=58.65p ps=365.4u pd=365.4u
+XM8N OUTN VBPC SRCN VDDA sg13_lv_pmos w=172.5u l=0.5u ng=30 as=58.65p ad=58.65p ps=365.4u pd=365.4u
 
 * PMOS sources, gm/ID 12, 0.85 uA/um
-XM9P SRCP VBP VDDA VDDA sg13_lv_pmos w=176u l=1u ng=20 as=59.84p ad=59.84p ps=365.6u pd=365.6u
-XM9N SRCN VBP VDDA VDDA sg13_lv_pmos w=176u l=1u ng=20 as=59.84p ad=59.84p ps=365.6u pd=365.6u
+XM9P SRCP VBP VDDA VDDA sg13_lv_pmos w=264u l=1u ng=30 as=89.76p ad=89.76p ps=548.4u pd=548.4u
+XM9N SRCN VBP VDDA VDDA sg13_lv_pmos w=264u l=1u ng=30 as=89.76p ad=89.76p ps=548.4u pd=548.4u
 
 * common-mode sense and refresh capacitors
 XCCP CMC OUTP cap_cmim w=10u l=10u
@@ -66,4 +81,4 @@ XSBN REFN PH1 VBN VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 XSCP REFP PH2 CMC VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSCN REFN PH2 CMC VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-.ends ota
+.ends ota_core

@@ -69,37 +69,69 @@ def test_cycles_to_stay_counts_from_the_last_excursion():
         cycles_to_stay(times, np.where(times < 99.95, 0.5, 0.55), 0.55, 0.02, starts)
 
 
-def synthetic_cycles(steps):
-    """Two-phase waveforms with one swap and one integration step per cycle, each a 1 ns exponential."""
+def synthetic_cycles(steps, kick=0.0):
+    """Phases and output with one swap and one integration step per cycle, each a 1 ns exponential.
+
+    The early phases fall 0.4 ns ahead of P1 and P2, and the output is off by kick for the last 0.2 ns.
+    """
     import settle_post
     period, start = settle_post.PERIOD, settle_post.START
     times = np.arange(0, start + (len(steps) + 1) * period, 5e-12)
     phase = ((times - start) / period) % 1
     cycle = np.floor((times - start) / period).astype(int)
-    p1 = np.where((times > start) & (phase > 0.02) & (phase < 0.48), 1.2, 0.0)
-    p2 = np.where((times > start) & (phase > 0.52) & (phase < 0.98), 1.2, 0.0)
+    running = times > start
+    early = 0.4e-9 / period
+    p2 = np.where(running & (phase > 0.52) & (phase < 0.98), 1.2, 0.0)
+    p1e = np.where(running & (phase > 0.02) & (phase < 0.48 - early), 1.2, 0.0)
+    p2e = np.where(running & (phase > 0.52) & (phase < 0.98 - early), 1.2, 0.0)
     output = np.zeros_like(times)
     level = 0.0
     for n, (swap, integration) in enumerate(steps):
         begin = start + n * period
-        swap_time, integrate_time = 1e-9, 0.5e-9
         middle = begin + 0.52 * period
-        inside = (times >= begin) & (times < middle)
-        output[inside] = level + swap * (1 - np.exp(-(times[inside] - begin) / swap_time))
+        first = (times >= begin) & (times < middle)
+        output[first] = level + swap * (1 - np.exp(-(times[first] - begin) / 1e-9))
+        output[first & (phase > 0.48 - early / 2) & (phase < 0.48)] += kick
         level += swap
         second = (times >= middle) & (times < begin + period)
-        output[second] = level + integration * (1 - np.exp(-(times[second] - middle) / integrate_time))
+        output[second] = level + integration * (1 - np.exp(-(times[second] - middle) / 0.5e-9))
+        output[second & (phase > 0.98 - early / 2) & (phase < 0.98)] += kick
         level += integration
     output[cycle >= len(steps)] = level
-    return times, output, p1, p2
+    return times, output, p2, p1e, p2e
 
 
 def test_largest_steps_are_picked_in_either_order():
     sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
     import settle_post
     for steps in ([(0.1, 0.05), (0.4, -0.02)], [(0.4, -0.02), (0.1, 0.05)]):
-        times, output, p1, p2 = synthetic_cycles(steps)
-        swap, integration = settle_post.largest_steps(times, output, p1, p2, 1.2, range(len(steps)))
+        times, output, p2, p1e, p2e = synthetic_cycles(steps)
+        swap, integration = settle_post.largest_steps(times, output, p2, p1e, p2e, 1.2, range(len(steps)))
         assert abs(swap[2]) == pytest.approx(0.4, rel=0.01)
         assert abs(integration[2]) == pytest.approx(0.05, rel=0.01)
         assert swap[1] == pytest.approx(1e-9 * np.log(1000), rel=0.05)
+        assert integration[1] == pytest.approx(0.5e-9 * np.log(1000), rel=0.05)
+
+
+def test_windows_end_where_the_early_phases_fall():
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import settle_post
+    # a 20 mV kick after P1E and P2E fall must not count
+    times, output, p2, p1e, p2e = synthetic_cycles([(0.2, 0.1), (-0.2, 0.1)], kick=0.02)
+    swap, integration = settle_post.largest_steps(times, output, p2, p1e, p2e, 1.2, range(2))
+    assert abs(swap[2]) == pytest.approx(0.2, rel=0.01)
+    assert swap[1] == pytest.approx(1e-9 * np.log(1000), rel=0.05)
+    assert integration[1] == pytest.approx(0.5e-9 * np.log(1000), rel=0.05)
+    begin, p1e_fall, p2_rise, p2e_fall = settle_post.cycle_windows(times, p2, p1e, p2e, 1.2, 0)
+    assert p1e_fall - begin == pytest.approx(0.48 * settle_post.PERIOD - 0.4e-9, abs=20e-12)
+    assert p2e_fall - p2_rise == pytest.approx(0.46 * settle_post.PERIOD - 0.4e-9, abs=20e-12)
+
+
+def test_a_cycle_without_its_early_phase_fails():
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import settle_post
+    times, output, p2, p1e, p2e = synthetic_cycles([(0.2, 0.1), (-0.2, 0.1)])
+    with pytest.raises(ValueError):
+        settle_post.largest_steps(times, output, p2, np.zeros_like(p1e), p2e, 1.2, range(2))
+    with pytest.raises(ValueError):
+        settle_post.largest_steps(times, output, p2, p1e, np.zeros_like(p2e), 1.2, range(2))
