@@ -5,7 +5,7 @@ ota_loop: phase margins of the integrator loops, the OTA common-mode loops and t
 
 .param period=23.364n half={period/2} gap=0.4n edge=100p
 .param clocks=1 target1=0.55 target2=0.55 target3=0.55
-.param cmcset1=0.4 cmcset2=0.4 cmcset3=0.4
+.param acop=0 cmcset1=0.4 cmcset2=0.4 cmcset3=0.4
 .param vinj=0 iinj=0 cmcinj=0 cmoinj=0 reginj=0 regcur=0
 
 * supplies and bias
@@ -48,10 +48,12 @@ BHOLD3 hold3 0 v=v(vbn2)+100*((v(o3p)+v(o3n))/2-{target3})
 * starting point for the AC operating points
 * With the clocks stopped, CMC rests on pA of switch leakage across 1 Gohm while the output
 * common mode moves 1000 times as much. Newton found no operating point from zero at ff_cold, so
-* CMC and the outputs start from their clocked values.
+* CMC and the outputs start from their clocked values. The clocked run starts without them.
+.if (acop == 1)
 .nodeset v(cmc1)={cmcset1} v(cmc2)={cmcset2} v(cmc3)={cmcset3}
 .nodeset v(o1p)={target1} v(o1n)={target1} v(o2p)={target2} v(o2n)={target2}
 .nodeset v(o3p)={target3} v(o3n)={target3}
+.endif
 
 * stage 1 in its integration phase
 * The P regulator loop is opened between its fold node and its sense pin. The N side is its
@@ -207,6 +209,7 @@ print ocm_error_mv
 
 * voltage injection, with the forward half of the common-mode loop
 alterparam clocks=0
+alterparam acop=1
 alterparam target1=$&ocm1
 alterparam target2=$&ocm2
 alterparam target3=$&ocm3

@@ -53,6 +53,22 @@ def largest_steps(times, output, p2, p1e, p2e, supply, cycles):
     return swap, integration
 
 
+def slowest_large_step(times, output, p2, p1e, p2e, supply, cycles):
+    """Slowest settling (cycle, time, step) among the steps of at least half the largest one in their phase.
+
+    A small step is judged against 0.1% of itself, which the switching kicks alone can exceed, so
+    those are left out.
+    """
+    found = []
+    for cycle in cycles:
+        begin, p1e_fall, p2_rise, p2e_fall = cycle_windows(times, p2, p1e, p2e, supply, cycle)
+        found.append(("swap", cycle, *settle_time(times, output, begin, p1e_fall)))
+        found.append(("integration", cycle, *settle_time(times, output, p2_rise, p2e_fall)))
+    largest = {name: max(abs(step) for kind, _, _, step in found if kind == name) for name in ("swap", "integration")}
+    large = [(cycle, time, step) for kind, cycle, time, step in found if abs(step) >= largest[kind] / 2]
+    return max(large, key=lambda item: item[1])
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     supply = float(os.environ.get("SIGNOFF_VDDD", os.environ.get("SIGNOFF_VDD", "1.2")))
@@ -69,6 +85,10 @@ def main():
     print(f"t_integration_ns = {integration[1] * 1e9:.4f}")
     _, slowest = worst({"swap": swap[1], "integration": integration[1]})
     print(f"t_settle_ns = {slowest * 1e9:.4f}")
+    cycle, time, step = slowest_large_step(times, output, p2, p1e, p2e, supply, range(FIRST, LAST + 1))
+    print(f"slowest_cycle = {cycle}")
+    print(f"slowest_step_v = {step:.4f}")
+    print(f"t_slowest_ns = {time * 1e9:.4f}")
 
 
 if __name__ == "__main__":

@@ -73,7 +73,15 @@ Slow tail in the first integrator's P2
    pulls the cascode gate to 0 V. Only the regulator's 25 uA load brings the gate back, which took
    7 ns, and the loop, whose crossover was 126 MHz rather than the planned 208 MHz, then had too
    little time left. The OTA core now runs at 1.5 times its first currents (0.45 mA tail in
-   stage 1) and the regulator loads at twice theirs (50 uA in stage 1).
+   stage 1) and the regulator loads at twice theirs (50 uA in stage 1). The loaded loop now
+   crosses at 180 MHz (tt), each regulator loop at 625 MHz with 58 deg of margin, and the settle
+   bench gives 6.4, 8.3, 8.0 and 6.0 ns at tt, ss_hot, ss_cold and ff_cold (``signoff sim
+   signoff/savquad.toml settle --corner tt,ss_cold`` and ``--corner ss_hot,ff_cold``). The bench
+   times the cycles with the largest steps. Some smaller steps still take longer at the slow
+   corners: 9.5 ns at ss_hot (cycle 43, 0.17 V) and 10.3 ns at ss_cold (cycle 48, 0.20 V), where
+   the gate still spends 5 ns near 0 V and the summing-node common mode drifts through the end of
+   the phase. The regulator current also lifts the fold nodes (0.35 V at ss_cold), which leaves
+   the NMOS cascodes little headroom when an output swings low.
 
 No AC operating point for ota_loop at ff_cold
    Once the cascode regulators had been widened, the AC operating point of the ota_loop bench at

@@ -37,9 +37,9 @@ XM3NF FOLDN CMC VSSA VSSA sg13_lv_nmos w=25.5u l=1u ng=10 as=8.67p ad=8.67p ps=5
 XM5P OUTP GATEP FOLDP VSSA sg13_lv_nmos w=81u l=0.5u ng=30 as=27.54p ad=27.54p ps=182.4u pd=182.4u
 XM5N OUTN GATEN FOLDN VSSA sg13_lv_nmos w=81u l=0.5u ng=30 as=27.54p ad=27.54p ps=182.4u pd=182.4u
 
-* cascode regulators, gm/ID 29, 0.11 uA/um, loads gm/ID 12
+* cascode regulators, 1.1 uA/um, loads gm/ID 12
 * A plain cascode only reaches gm/gds 19 at this low drain voltage, which caps the gain near
-* 50 dB. The regulator holds each fold node at its own VGS (0.18 V at tt, 0.28 V at ss_cold)
+* 50 dB. The regulator holds each fold node at its own VGS (0.27 V at tt, 0.35 V at ss_cold)
 * and multiplies the cascode's output resistance by its gain. VBNC, a PMOS gate bias from
 * bias_mirror, sets the regulator current (50 uA in stage 1).
 * The P2 kick on the summing nodes cuts the cascode gate off while the OTA slews. The load's

@@ -69,7 +69,7 @@ def test_cycles_to_stay_counts_from_the_last_excursion():
         cycles_to_stay(times, np.where(times < 99.95, 0.5, 0.55), 0.55, 0.02, starts)
 
 
-def synthetic_cycles(steps, kick=0.0):
+def synthetic_cycles(steps, kick=0.0, swap_taus=None):
     """Phases and output with one swap and one integration step per cycle, each a 1 ns exponential.
 
     The early phases fall 0.4 ns ahead of P1 and P2, and the output is off by kick for the last 0.2 ns.
@@ -90,7 +90,8 @@ def synthetic_cycles(steps, kick=0.0):
         begin = start + n * period
         middle = begin + 0.52 * period
         first = (times >= begin) & (times < middle)
-        output[first] = level + swap * (1 - np.exp(-(times[first] - begin) / 1e-9))
+        tau = swap_taus[n] if swap_taus else 1e-9
+        output[first] = level + swap * (1 - np.exp(-(times[first] - begin) / tau))
         output[first & (phase > 0.48 - early / 2) & (phase < 0.48)] += kick
         level += swap
         second = (times >= middle) & (times < begin + period)
@@ -135,3 +136,18 @@ def test_a_cycle_without_its_early_phase_fails():
         settle_post.largest_steps(times, output, p2, np.zeros_like(p1e), p2e, 1.2, range(2))
     with pytest.raises(ValueError):
         settle_post.largest_steps(times, output, p2, p1e, np.zeros_like(p2e), 1.2, range(2))
+
+
+def test_slowest_large_step_in_either_order():
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import settle_post
+    # the 0.3 V swap settles with 1.2 ns, the largest (0.4 V) with 1 ns, the 0.1 V one with 2 ns but is too small
+    cases = ([(0.4, 0.05), (0.3, 0.05), (0.1, 0.05)], [1e-9, 1.2e-9, 2e-9])
+    for order in ([0, 1, 2], [2, 1, 0]):
+        steps = [cases[0][i] for i in order]
+        taus = [cases[1][i] for i in order]
+        times, output, p2, p1e, p2e = synthetic_cycles(steps, swap_taus=taus)
+        cycle, time, step = settle_post.slowest_large_step(times, output, p2, p1e, p2e, 1.2, range(3))
+        assert cycle == order.index(1)
+        assert abs(step) == pytest.approx(0.3, rel=0.01)
+        assert time == pytest.approx(1.2e-9 * np.log(1000), rel=0.05)
