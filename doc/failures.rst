@@ -94,3 +94,29 @@ Whole-circuit run stopped on 'timestep too small'
    defaults to 10 fC, more than the gate charge of a kit logic cell, so the self-timed edges of the
    clock generator's stage-2 path were invisible to it. gmin=1e-10 did not help, and looser
    tolerances (chgtol=1e-13, abstol=1e-10, vntol=1e-5) failed sooner, in cycle 46. The modulator bench now sets chgtol=1e-16.
+
+Slow tail in the first integrator's P2
+   With the settling window ending at the early phase, the settle bench still found 10.3 ns at tt
+   against 9 ns, all in the integration phase (cycle 66, a 0.21 V step), while the swap in P1 took
+   6.2 ns. The output still moved by about 1 mV between 2 ns and 1 ns before P2E fell. The P2 kick
+   steers the whole tail into one fold node, which cuts that side's cascode off, and its regulator
+   pulls the cascode gate to 0 V. Only the regulator's 25 uA load brings the gate back, which took
+   7 ns, and the loop, whose crossover was 126 MHz rather than the planned 208 MHz, then had too
+   little time left. The OTA core now runs at 1.5 times its first currents (0.45 mA tail in
+   stage 1) and the regulator loads at twice theirs (50 uA in stage 1). The loaded loop now
+   crosses at 180 MHz (tt), each regulator loop at 625 MHz with 58 deg of margin, and the settle
+   bench gives 6.4, 8.3, 8.0 and 6.0 ns at tt, ss_hot, ss_cold and ff_cold (``signoff sim
+   signoff/savquad.toml settle --corner tt,ss_cold`` and ``--corner ss_hot,ff_cold``). The bench
+   times the cycles with the largest steps. Some smaller steps still take longer at the slow
+   corners: 9.5 ns at ss_hot (cycle 43, 0.17 V) and 10.3 ns at ss_cold (cycle 48, 0.20 V), where
+   the gate still spends 5 ns near 0 V and the summing-node common mode drifts through the end of
+   the phase. The regulator current also lifts the fold nodes (0.35 V at ss_cold), which leaves
+   the NMOS cascodes little headroom when an output swings low.
+
+No AC operating point for ota_loop at ff_cold
+   Once the cascode regulators had been widened, the AC operating point of the ota_loop bench at
+   ff_cold failed gmin and source stepping, so no phase margin had a figure there. With the clocks
+   stopped, each CMC node rests on picoamperes of switch leakage across its 1 Gohm hold, and the
+   output common mode moves about 1000 times as much as CMC. Newton found no solution from zero, and
+   the run passed or failed with the fourth digit of the hold's target. The bench now starts CMC and
+   the outputs (.nodeset) from their clocked averages.
