@@ -28,11 +28,8 @@ START = 5e-9
 # reset, which clears the integrators, is held until the bias lines have settled
 RELEASE = 32
 
-# Trapezoidal steps at reltol=1e-3 keep the decisions of a gear run at reltol=1e-4 in a third of
-# the time. chgtol must lie below a kit logic gate's charge (a few fC): at the default 10 fC the
-# step control did not see the clock generator's own edges and stepped across one, and the run
-# stopped on 'timestep too small'.
-SETTINGS = "method=trap reltol=1e-3 chgtol=1e-16"
+# trapezoidal steps at reltol=1e-3 kept the decisions of a gear run at reltol=1e-4 in a third of the time
+SETTINGS = "method=trap reltol=1e-3"
 MAX_STEP = 0.5e-9
 
 DECK = """savquad whole modulator, {cycles} cycles

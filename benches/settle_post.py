@@ -83,12 +83,14 @@ def main():
     print(f"integration_cycle = {integration[0]}")
     print(f"integration_step_v = {integration[2]:.4f}")
     print(f"t_integration_ns = {integration[1] * 1e9:.4f}")
-    _, slowest = worst({"swap": swap[1], "integration": integration[1]})
-    print(f"t_settle_ns = {slowest * 1e9:.4f}")
     cycle, time, step = slowest_large_step(times, output, p2, p1e, p2e, supply, range(FIRST, LAST + 1))
     print(f"slowest_cycle = {cycle}")
     print(f"slowest_step_v = {step:.4f}")
     print(f"t_slowest_ns = {time * 1e9:.4f}")
+
+    # the row takes the worst: a step half the largest can settle slower than the largest
+    _, slowest = worst({"swap": swap[1], "integration": integration[1], "large step": time})
+    print(f"t_settle_ns = {slowest * 1e9:.4f}")
 
 
 if __name__ == "__main__":

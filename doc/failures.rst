@@ -93,7 +93,10 @@ Whole-circuit run stopped on 'timestep too small'
    (B2X from 1.10 V to 0.10 V). The time-step control weighs each charge against chgtol, which
    defaults to 10 fC, more than the gate charge of a kit logic cell, so the self-timed edges of the
    clock generator's stage-2 path were invisible to it. gmin=1e-10 did not help, and looser
-   tolerances (chgtol=1e-13, abstol=1e-10, vntol=1e-5) failed sooner, in cycle 46. The modulator bench now sets chgtol=1e-16.
+   tolerances (chgtol=1e-13, abstol=1e-10, vntol=1e-5) failed sooner, in cycle 46. chgtol=1e-16 ran on but
+   doubled the time points (346 against 177 a cycle in 64 cycles at tt with chgtol=1e-15). The
+   clock generator's select and phase lines now carry their estimated wire loads (20 to 50 fF) in
+   the top level, which gives every select edge a charge that the step control sees.
 
 Slow tail in the first integrator's P2
    With the settling window ending at the early phase, the settle bench still found 10.3 ns at tt

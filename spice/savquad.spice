@@ -30,4 +30,35 @@ XDRP2 VREFP VSSA cap_cmim w=60u l=60u
 XDRN VREFN VSSA cap_cmim w=60u l=60u
 XDRN2 VREFN VSSA cap_cmim w=60u l=60u
 XDRC VCM VSSA cap_cmim w=60u l=60u
+
+* wire loads between the clock generator and the networks, estimated
+* Every select and phase line also carries charge that the simulator's step control can see: a
+* kit gate's own charge lies below its tolerance, and a select edge went unseen without them.
+CWP1 P1 VSSD 50f
+CWP1B P1B VSSD 50f
+CWP2 P2 VSSD 50f
+CWP2B P2B VSSD 50f
+CWP1E P1E VSSD 30f
+CWP2E P2E VSSD 30f
+CWSTROBE STROBE VSSD 10f
+CWD D VSSD 20f
+CWDN D_N VSSD 20f
+CWDB DB VSSD 20f
+CWDBN DB_N VSSD 20f
+CWA1S A1S VSSD 20f
+CWA1SB A1SB VSSD 20f
+CWA1X A1X VSSD 20f
+CWA1XB A1XB VSSD 20f
+CWB1S B1S VSSD 20f
+CWB1SB B1SB VSSD 20f
+CWB1X B1X VSSD 20f
+CWB1XB B1XB VSSD 20f
+CWA2S A2S VSSD 20f
+CWA2SB A2SB VSSD 20f
+CWA2X A2X VSSD 20f
+CWA2XB A2XB VSSD 20f
+CWB2S B2S VSSD 20f
+CWB2SB B2SB VSSD 20f
+CWB2X B2X VSSD 20f
+CWB2XB B2XB VSSD 20f
 .ends savquad
