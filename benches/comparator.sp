@@ -12,10 +12,13 @@ VCLK clk 0 pulse(0 {vddd} {first} 100p 100p {period/2-100p} {period})
 * stage-2 outputs
 * The input is -10 mV for the first decision and +1 mV for the measured one, and each
 * level moves 2 ns after its strobe, the last one by 100 mV against the decision.
-VSOURCEP sourcep 0 pwl(0 {common-5m} {first+2n} {common-5m} {first+2.1n} {common+0.5m}
+VSOURCEP levelp 0 pwl(0 {common-5m} {first+2n} {common-5m} {first+2.1n} {common+0.5m}
 + {first+period+2n} {common+0.5m} {first+period+2.1n} {common-49.5m})
-VSOURCEN sourcen 0 pwl(0 {common+5m} {first+2n} {common+5m} {first+2.1n} {common-0.5m}
+VSOURCEN leveln 0 pwl(0 {common+5m} {first+2n} {common+5m} {first+2.1n} {common-0.5m}
 + {first+period+2n} {common-0.5m} {first+period+2.1n} {common+49.5m})
+* shifts for the offset search, zero for every figure before it
+VSHIFTP sourcep levelp 0
+VSHIFTN sourcen leveln 0
 RSTAGEP sourcep inp 2k
 RSTAGEN sourcen inn 2k
 CSTAGEP inp 0 0.9p
@@ -94,6 +97,52 @@ echo "overdrive_mv = $&overdrive"
 meas tran isupply avg i(vdda) from=$&strobe2 to=$&strobe3
 let power = -isupply*supply*1e6
 echo "power_uw = $&power"
+
+* input-referred offset, by bisection on the first decision
+* Each trial ends 1.9 ns after the first strobe, before the stimulus moves, and the latch is
+* reset while CLK is low, so every trial starts from the same state. The shifts add to the
+* -10 mV that the stimulus holds there. The search runs only if -50 and +50 mV give
+* opposite decisions (flips is 1 for a high decision at -50 mV plus 2 for one at +50 mV).
+set lower = -50e-3
+set upper = 50e-3
+set flips = 0
+foreach trial $lower $upper
+  let shift = ($trial + 10e-3)/2
+  let opposite = -shift
+  alter vshiftp dc = $&shift
+  alter vshiftn dc = $&opposite
+  tran 2p 6.9n
+  meas tran outp_end find v(outp) at=6.9n
+  meas tran outn_end find v(outn) at=6.9n
+  let flips = $flips + (outp_end gt outn_end)*(1 + ($trial gt 0))
+  set flips = "$&flips"
+end
+
+if $flips = 2
+  set trials = 0
+  while $trials < 12
+    let middle = ($lower + $upper)/2
+    set middle = "$&middle"
+    let shift = ($middle + 10e-3)/2
+    let opposite = -shift
+    alter vshiftp dc = $&shift
+    alter vshiftn dc = $&opposite
+    tran 2p 6.9n
+    meas tran outp_end find v(outp) at=6.9n
+    meas tran outn_end find v(outn) at=6.9n
+    if outp_end > outn_end
+      set upper = $middle
+    else
+      set lower = $middle
+    end
+    let next = $trials + 1
+    set trials = "$&next"
+  end
+  let offset = ($lower + $upper)/2*1e3
+  echo "offset_mv = $&offset"
+else
+  echo "offset search: no threshold between -50 and +50 mV"
+end
 .endc
 
 .end
