@@ -3,7 +3,7 @@ savquad start-up from a supply ramp
 * supplies, with the clock running; the common modes are written out for startup_post.py.
 .include "../spice/integrator1.spice"
 .include "../spice/integrator2.spice"
-.param vdd=1.2 vddd=1.2 period=23.364n start=5n
+.param period=23.364n start=5n
 
 VDDA vdda 0 PWL(0 0 200n {vdd})
 VDDD vddd 0 PWL(0 0 200n {vddd})
@@ -24,7 +24,9 @@ RINN vcm inn 200
 
 VCLK clk_src 0 PULSE(0 {vddd} {start} 100p 100p {period/2-100p} {period})
 XBCLK clk clk_src vddd 0 sg13g2_buf_4
-VRST rst_src 0 PWL(0 0 250n 0 250.1n {vddd})
+* Reset is released in cycle 32, as in the modulator bench, once the bias lines have settled
+* at ss_cold. Released earlier, the loop starts with unbiased OTAs.
+VRST rst_src 0 PWL(0 0 {start+31.75*period} 0 {start+31.75*period+100p} {vddd})
 XBRST rst_n rst_src vddd 0 sg13g2_buf_1
 
 XCLK clk sel pa_pol pb_pol y rst_n p1 p1b p1e p2 p2b p2e strobe d d_n db db_n

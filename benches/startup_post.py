@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from settling import cycles_to_stay  # noqa: E402
+from settling import cycles_to_stay, settled_value  # noqa: E402
 
 START, PERIOD, CYCLES = 5e-9, 1 / 42.8e6, 100
 NAMES = ("cm1", "cm2", "sum1", "sum2")
@@ -24,11 +24,12 @@ def main():
     # circuit is sampled: at the end of P1 and at the end of P2.
     instants = np.sort(np.concatenate([START + PERIOD * (np.arange(CYCLES - 1) + fraction) for fraction in (0.49, 0.99)]))
     starts = instants - 0.49 * PERIOD
-    tail = instants > START + PERIOD * (CYCLES - 11)
     counts = {}
     for index, name in enumerate(NAMES):
         values = np.interp(instants, times, table[:, 2 * index + 1])
-        final = float(np.mean(values[tail]))
+        # The settled value is the mean of the last ten cycles, and a common mode that still
+        # moves by more than 5 mV against the ten cycles before has not settled in the record.
+        final = settled_value(values, 20, 0.005)
         counts[name] = cycles_to_stay(instants, values, final, 0.02, starts[::2])
         print(f"{name}_final_v = {final:.4f}")
         print(f"{name}_cycles = {counts[name]}")

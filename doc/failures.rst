@@ -64,3 +64,36 @@ Sequencer in RTL lost its toggles in the whole circuit
    swapped and the loop ran away. A toggle that is clocked twice stays where it was: ngspice backs up
    and repeats rejected time steps around the clock edges, and the co-simulated Icarus cannot take an
    edge back. The bench runs the sequencer's kit-cell netlist again.
+
+Selects held on through reset lost their boost
+   The startup bench at ss_cold, run with VCMI, the bias lines and the gate of stage 1's first
+   output-side select saved, showed stage 1 drifting to 73 mV differential during reset. Reset
+   turned every select on from power-up, so the bootstrapped output-side selects never had a charge
+   phase. Their gates sat at about 0.6 V against outputs near 0.2 V, and the joined outputs drifted
+   apart. Reset now joins each OTA through capacitor A in P1 and through capacitor B in P2, so every
+   select is off for one phase each cycle and recharges its boost capacitor. In the same run after
+   the change, stage 1 stayed within 0.01 mV of zero from the end of the supply ramp to the release.
+
+VCMI pulled up by the summing nodes at start-up
+   In the same ss_cold run, the OTA output common modes overshot to 0.92 V (stage 1) and 0.98 V
+   (stage 2) while the bias lines were still settling after reset. The summing nodes followed them
+   through the integrating capacitors, and Cs1 and Cs2 carried their charge into VCMI every cycle.
+   The VCMI branch could sink only its 10 uA, so VCMI rose from 0.12 V to 0.47 V and took about 70
+   cycles to come back, with every summing node behind it. The branch now runs at 40 uA, which held
+   VCMI below 0.32 V and brought it back within about 35 cycles. The startup bench had also taken
+   the mean of its last ten cycles as the settled value while VCMI was still falling, so its 84
+   cycles at ss_cold read low. It now refuses a tail that still moves by more than 5 mV.
+
+Comparator mismatch samples voided by the decision-time measure
+   With mismatch, half of the 20 samples have more than 1 mV of offset and decide the measured
+   cycle wrongly, so the decision-time measure finds no edge and the whole run was voided, offset
+   search included. The bench lists that measure in may_fail, and the decision time keeps its
+   meaning at the nominal corners.
+
+Startup bench released the loop before the bias had settled
+   The startup bench released RST_N at 250 ns, in cycle 11, while VBN1 was still rising (it settles
+   in cycle 28 at ss_cold). The loop then ran on OTAs whose output common modes were still
+   overshooting, and with the VCMI fix in, stage 2's common mode was still kicked by 31 mV at the
+   end of P1 of cycle 73 at ss_hot and ss_cold, after a large capacitor swap, which gave 74 cycles
+   at both corners. The bench now holds reset until cycle 32, as the modulator bench does, so RST_N
+   must stay low for 32 cycles after the supply ramp. The count still starts at the ramp.

@@ -53,3 +53,17 @@ def cycles_to_stay(times, values, final, tolerance, cycle_starts):
     if len(later) == 0:
         raise ValueError("the waveform never stays within the tolerance")
     return int(later[0])
+
+
+def settled_value(values, count, drift):
+    """Mean of the last count values, refused if it differs from the mean of the count before them by more than drift."""
+    values = np.asarray(values, float)
+    if count < 1 or len(values) < 2 * count:
+        raise ValueError("too few values for the settled value")
+    if not np.all(np.isfinite(values[-2 * count:])):
+        raise ValueError("the tail holds a value that is not finite")
+    last = float(np.mean(values[-count:]))
+    before = float(np.mean(values[-2 * count:-count]))
+    if abs(last - before) > drift:
+        raise ValueError(f"still drifting: {before:.4f} then {last:.4f}")
+    return last

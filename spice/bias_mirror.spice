@@ -66,12 +66,14 @@ XCVBPC2 VDDA VBPC2 cap_cmim w=30u l=30u
 XCVBNC2 VDDA VBNC2 cap_cmim w=30u l=30u
 XCVBN2 VBN2 VSSA cap_cmim w=30u l=30u
 
-* VCMI, a wide diode over an input-pair copy, 10 uA
+* VCMI, a wide diode over an input-pair copy, 40 uA
 * VCMI follows VDDA less two VSG, so the tail keeps 0.35 to 0.45 V at every corner
 * while VCMI itself moves from 0.09 V (ss_cold) to 0.48 V (ff_cold).
-XMA VCA VCA VDDA VDDA sg13_lv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u
-XMB VCMI VCMI VCA VCA sg13_lv_pmos w=6.7u l=0.26u ng=1 as=2.278p ad=2.278p ps=14.08u pd=14.08u
-XNV VCMI NBOT VSSA VSSA sg13_lv_nmos w=20u l=2u ng=8 as=6.8p ad=6.8p ps=45.44u pd=45.44u
+* The sink must take the summing nodes' start-up charge, some picocoulombs. At 10 uA it let
+* VCMI rise to 0.44 V at ss_cold and bring it back only after 70 cycles.
+XMA VCA VCA VDDA VDDA sg13_lv_pmos w=160u l=1u ng=16 as=54.4p ad=54.4p ps=330.9u pd=330.9u
+XMB VCMI VCMI VCA VCA sg13_lv_pmos w=26.8u l=0.26u ng=4 as=9.11p ad=9.11p ps=56.3u pd=56.3u
+XNV VCMI NBOT VSSA VSSA sg13_lv_nmos w=80u l=2u ng=32 as=27.2p ad=27.2p ps=181.8u pd=181.8u
 XCVCMI1 VCMI VSSA cap_cmim w=40u l=40u
 XCVCMI2 VCMI VSSA cap_cmim w=40u l=40u
 

@@ -59,10 +59,13 @@ Xpa_inv pa_b PA_POL VDDD VSSD sg13g2_inv_1
 Xpb_inv pb_b PB_POL VDDD VSSD sg13g2_inv_1
 
 * Integrator reset
-* While RST_N is low every select is on, so each OTA's outputs and summing nodes are joined
-* through its four capacitors and every differential state is cleared. This also recovers
-* the loop from an overload.
-Xreset reset RST_N VDDD VSSD sg13g2_inv_1
+* While RST_N is low, capacitor A is selected straight and crossed in P1 and capacitor B in
+* P2, so each OTA's outputs and summing nodes stay joined and every differential state is
+* cleared. This also recovers the loop from an overload. Each pair must drop out for one
+* phase every cycle, because a bootstrapped select held on from power-up never charges its
+* boost capacitor and does not conduct at ss_cold.
+Xreset_a reset_a RST_N p1_3 VDDD VSSD sg13g2_nor2_1
+Xreset_b reset_b RST_N p2_3 VDDD VSSD sg13g2_nor2_1
 
 * Stage 1 break-before-make
 * A capacitor is enabled only while both selects of the other one are low at the outputs.
@@ -73,19 +76,19 @@ Xa1_busy a1_busy A1SB A1XB VDDD VSSD sg13g2_nand2_1
 Xb1_busy b1_busy B1SB B1XB VDDD VSSD sg13g2_nand2_1
 
 * Stage 1 selects
-Xa1s_gate a1s_0 a1_on pa_b reset VDDD VSSD sg13g2_a21oi_1
+Xa1s_gate a1s_0 a1_on pa_b reset_a VDDD VSSD sg13g2_a21oi_1
 Xa1s A1S a1s_0 VDDD VSSD sg13g2_inv_4
 Xa1sb_1 a1sb_1 a1s_0 VDDD VSSD sg13g2_inv_2
 Xa1sb A1SB a1sb_1 VDDD VSSD sg13g2_inv_4
-Xa1x_gate a1x_0 a1_on PA_POL reset VDDD VSSD sg13g2_a21oi_1
+Xa1x_gate a1x_0 a1_on PA_POL reset_a VDDD VSSD sg13g2_a21oi_1
 Xa1x A1X a1x_0 VDDD VSSD sg13g2_inv_4
 Xa1xb_1 a1xb_1 a1x_0 VDDD VSSD sg13g2_inv_2
 Xa1xb A1XB a1xb_1 VDDD VSSD sg13g2_inv_4
-Xb1s_gate b1s_0 b1_on pb_b reset VDDD VSSD sg13g2_a21oi_1
+Xb1s_gate b1s_0 b1_on pb_b reset_b VDDD VSSD sg13g2_a21oi_1
 Xb1s B1S b1s_0 VDDD VSSD sg13g2_inv_4
 Xb1sb_1 b1sb_1 b1s_0 VDDD VSSD sg13g2_inv_2
 Xb1sb B1SB b1sb_1 VDDD VSSD sg13g2_inv_4
-Xb1x_gate b1x_0 b1_on PB_POL reset VDDD VSSD sg13g2_a21oi_1
+Xb1x_gate b1x_0 b1_on PB_POL reset_b VDDD VSSD sg13g2_a21oi_1
 Xb1x B1X b1x_0 VDDD VSSD sg13g2_inv_4
 Xb1xb_1 b1xb_1 b1x_0 VDDD VSSD sg13g2_inv_2
 Xb1xb B1XB b1xb_1 VDDD VSSD sg13g2_inv_4
@@ -110,19 +113,19 @@ Xa2_busy a2_busy A2SB A2XB VDDD VSSD sg13g2_nand2_1
 Xb2_busy b2_busy B2SB B2XB VDDD VSSD sg13g2_nand2_1
 
 * Stage 2 selects
-Xa2s_gate a2s_0 a2_on pa_b reset VDDD VSSD sg13g2_a21oi_1
+Xa2s_gate a2s_0 a2_on pa_b reset_a VDDD VSSD sg13g2_a21oi_1
 Xa2s A2S a2s_0 VDDD VSSD sg13g2_inv_4
 Xa2sb_1 a2sb_1 a2s_0 VDDD VSSD sg13g2_inv_2
 Xa2sb A2SB a2sb_1 VDDD VSSD sg13g2_inv_4
-Xa2x_gate a2x_0 a2_on PA_POL reset VDDD VSSD sg13g2_a21oi_1
+Xa2x_gate a2x_0 a2_on PA_POL reset_a VDDD VSSD sg13g2_a21oi_1
 Xa2x A2X a2x_0 VDDD VSSD sg13g2_inv_4
 Xa2xb_1 a2xb_1 a2x_0 VDDD VSSD sg13g2_inv_2
 Xa2xb A2XB a2xb_1 VDDD VSSD sg13g2_inv_4
-Xb2s_gate b2s_0 b2_on pb_b reset VDDD VSSD sg13g2_a21oi_1
+Xb2s_gate b2s_0 b2_on pb_b reset_b VDDD VSSD sg13g2_a21oi_1
 Xb2s B2S b2s_0 VDDD VSSD sg13g2_inv_4
 Xb2sb_1 b2sb_1 b2s_0 VDDD VSSD sg13g2_inv_2
 Xb2sb B2SB b2sb_1 VDDD VSSD sg13g2_inv_4
-Xb2x_gate b2x_0 b2_on PB_POL reset VDDD VSSD sg13g2_a21oi_1
+Xb2x_gate b2x_0 b2_on PB_POL reset_b VDDD VSSD sg13g2_a21oi_1
 Xb2x B2X b2x_0 VDDD VSSD sg13g2_inv_4
 Xb2xb_1 b2xb_1 b2x_0 VDDD VSSD sg13g2_inv_2
 Xb2xb B2XB b2xb_1 VDDD VSSD sg13g2_inv_4

@@ -103,3 +103,19 @@ def test_largest_steps_are_picked_in_either_order():
         assert abs(swap[2]) == pytest.approx(0.4, rel=0.01)
         assert abs(integration[2]) == pytest.approx(0.05, rel=0.01)
         assert swap[1] == pytest.approx(1e-9 * np.log(1000), rel=0.05)
+
+
+def test_settled_value_refuses_a_drifting_tail():
+    from settling import settled_value
+    flat = np.concatenate([np.full(30, 0.3), np.full(20, 0.1)])
+    assert settled_value(flat, 10, 0.005) == pytest.approx(0.1)
+    falling = 0.1 + 0.2 * np.exp(-np.arange(50) / 30)
+    with pytest.raises(ValueError):
+        settled_value(falling, 10, 0.005)
+    rising = 0.1 - 0.2 * np.exp(-np.arange(50) / 30)
+    with pytest.raises(ValueError):
+        settled_value(rising, 10, 0.005)
+    with pytest.raises(ValueError):
+        settled_value(np.full(15, 0.1), 10, 0.005)
+    with pytest.raises(ValueError):
+        settled_value(np.concatenate([np.full(19, 0.1), [np.nan]]), 10, 0.005)
