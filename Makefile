@@ -1,7 +1,7 @@
 # savquad build and checks
 PYTHON ?= python3
 # measured by the modulator bench at tt (run_minutes), see the README
-MODULATOR_MINUTES := 50
+MODULATOR_MINUTES := 60
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out signoff/corners.toml signoff/savquad.limits.toml,$(CONFIGS))
 

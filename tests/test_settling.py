@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from settling import settle_time, worst
+from settling import settle_time, settled_value, worst
 
 
 def exponential(tau, step=0.3, offset=0.1):
@@ -151,3 +151,20 @@ def test_slowest_large_step_in_either_order():
         assert cycle == order.index(1)
         assert abs(step) == pytest.approx(0.3, rel=0.01)
         assert time == pytest.approx(1.2e-9 * np.log(1000), rel=0.05)
+
+
+
+
+def test_settled_value_refuses_a_drifting_tail():
+    flat = np.concatenate([np.full(30, 0.3), np.full(20, 0.1)])
+    assert settled_value(flat, 10, 0.005) == pytest.approx(0.1)
+    falling = 0.1 + 0.2 * np.exp(-np.arange(50) / 30)
+    with pytest.raises(ValueError):
+        settled_value(falling, 10, 0.005)
+    rising = 0.1 - 0.2 * np.exp(-np.arange(50) / 30)
+    with pytest.raises(ValueError):
+        settled_value(rising, 10, 0.005)
+    with pytest.raises(ValueError):
+        settled_value(np.full(15, 0.1), 10, 0.005)
+    with pytest.raises(ValueError):
+        settled_value(np.concatenate([np.full(19, 0.1), [np.nan]]), 10, 0.005)
