@@ -95,3 +95,62 @@ added the two cases at the end.
      - margin
      - ota_loop measures stage 1 in P2 and P1 and stage 2 in its integration phase.
      - bench ``ota_loop`` (rows loop_phase_margin and the project's own rows for P1 and stage 2)
+   * - Whole-circuit run beyond CI's time
+     - 608 cycles of about 1,020 MOS took 62.6 min (trapezoidal) to 89.8 min (gear) at tt, so the
+       bench's 45-minute bound stopped every corner in CI and the function rows stayed open.
+     - blocks function
+     - Trapezoidal steps at reltol=1e-3, compared with a gear run at reltol=1e-4; the bound set from
+       the measured run. The sequencer as XSPICE gates and an RC stage-2 select delay were tried and
+       dropped (design failures).
+     - bench ``modulator`` at four corners, which prints run_minutes, points_per_cycle and
+       iterations_per_point
+   * - Whole-circuit run stops on 'timestep too small'
+     - With trapezoidal steps the run stopped in cycle 55 at ss_cold and cycle 147 at ss_hot: a kit
+       gate's charge lies below the default chgtol, so a 0.29 ns step crossed a whole stage-2 select
+       edge and Newton failed after it.
+     - blocks function
+     - Estimated wire loads (20 to 50 fF) on the clock generator's select and phase lines in the top
+       level.
+     - bench ``modulator`` at four corners
+   * - Settle window closes on the wrong edge
+     - The window ended at the phase's closing edge, after the early phase had opened the summing
+       node and kicked the output, so every corner read the whole phase.
+     - margin
+     - The window ends where P1E (swap) or P2E (integration) falls.
+     - bench ``settle``, tested in ``tests/test_settling.py``
+   * - Regulated-cascode tail in P2
+     - At tt the output still moved 1.0 mV between 2 ns and 1 ns before the end of P2 after a 0.2 V
+       step. The P2 kick cut one cascode off and its 25 uA regulator load needed about 7 ns to bring
+       the gate back, and the loaded loop crossed at 126 MHz, not 208 MHz.
+     - blocks settling
+     - OTA core at 1.5 times its current, regulator loads doubled; the settle figure is the slowest
+       step of at least half the largest. ss_hot and ss_cold still miss 9 ns and stay open.
+     - bench ``settle`` (row settling); bench ``ota_loop`` (regulator margins)
+   * - Start-up at the slow corners
+     - Reset held every bootstrapped select on from power-up, so none charged its boost and stage 1
+       drifted 73 mV at ss_cold; the 10 uA VCMI branch let the summing nodes' start-up charge lift
+       VCMI to 0.47 V for 70 cycles.
+     - blocks startup
+     - In reset, capacitor A is joined in P1 and B in P2; VCMI branch at 40 uA; reset held for 32
+       cycles; the bench refuses a tail that still drifts.
+     - bench ``startup`` at four corners
+   * - ota_loop without an operating point at ff_cold
+     - CMC rests on picoamps of leakage across its 1 Gohm hold, and gmin and source stepping both
+       failed.
+     - margin
+     - CMC and the outputs start from their clocked averages for the AC operating points.
+     - bench ``ota_loop`` at four corners
+   * - Regulator and stage-2 common-mode loops without a stability row
+     - Moving the regulators' bandwidth for settling puts their own margin at risk, and no bench
+       measured it or stage 2's common-mode loop.
+     - margin
+     - ota_loop opens each regulator loop at its sense pin (ota_core) and stage 2's common-mode loop
+       at CMC.
+     - rows regulator_phase_margin, regulator_phase_margin_stage2 and cmfb_phase_margin_stage2
+   * - ``make modulator`` timing out
+     - Run as a new user would, the target ran into the bench's 45-minute bound.
+     - margin
+     - The bound comes from the measured run plus a third, and the target says first how long it
+       takes.
+     - bench ``modulator`` at tt, which ``make modulator`` runs (the target itself was not timed
+       again after the change)
