@@ -1,7 +1,7 @@
 # savquad build and checks
 PYTHON ?= python3
-# measured by the modulator bench at tt (run_minutes), see the README
-MODULATOR_MINUTES := 60
+# run_minutes of the modulator bench at ss_hot and ff_cold in CI, see the README
+MODULATOR_MINUTES := 75
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out signoff/corners.toml signoff/savquad.limits.toml,$(CONFIGS))
 

@@ -47,9 +47,14 @@ let low = 0.1*supply
 
 * decision time of the measured cycle
 meas tran clk_rise when v(clk)=$&threshold rise=2
+* A mismatch sample whose offset exceeds the 1 mV input decides the other way, so out_rise
+* stays at zero there and no decision time is printed.
+let out_rise = 0
 meas tran out_rise when v(outp)=$&threshold rise=1 from=$&strobe2
-let t_decide = (out_rise - clk_rise)*1e9
-echo "t_decide_ns = $&t_decide"
+if out_rise > 0
+  let t_decide = (out_rise - clk_rise)*1e9
+  echo "t_decide_ns = $&t_decide"
+end
 
 * previous decision, measured decision and its hold through the input step and the reset
 let before = strobe2 - 1e-9

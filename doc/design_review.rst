@@ -105,12 +105,13 @@ added the two cases at the end.
      - bench ``modulator`` at four corners, which prints run_minutes, points_per_cycle and
        iterations_per_point
    * - Whole-circuit run stops on 'timestep too small'
-     - With trapezoidal steps the run stopped in cycle 55 at ss_cold and cycle 147 at ss_hot: a kit
-       gate's charge lies below the default chgtol, so a 0.29 ns step crossed a whole stage-2 select
-       edge and Newton failed after it.
+     - With trapezoidal steps the run stopped in cycle 55 at ss_cold, cycle 147 at ss_hot and, in
+       CI, cycle 232 at tt: a 0.29 ns step carried a whole stage-2 select edge, the gate nodes rang
+       from step to step, and Newton failed.
      - blocks function
-     - Estimated wire loads (20 to 50 fF) on the clock generator's select and phase lines in the top
-       level.
+     - Not fixed. The cause is trapezoidal ringing on the clock generator's gate nodes (see
+       Design failures); estimated wire loads on its lines did not stop it, and gear integration does at
+       1.4 times the time. The function rows stay open.
      - bench ``modulator`` at four corners
    * - Settle window closes on the wrong edge
      - The window ended at the phase's closing edge, after the early phase had opened the summing

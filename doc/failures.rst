@@ -90,13 +90,12 @@ Whole-circuit run stopped on 'timestep too small'
    With trapezoidal steps at reltol=1e-3 the 608-cycle runs stopped at ss_cold in cycle 55 and at
    ss_hot in cycle 147, with Newton failing on every step down to 1e-21 s ("trouble with node vcm").
    The last accepted step was 0.29 ns long and held a whole edge of stage 2's capacitor select
-   (B2X from 1.10 V to 0.10 V). The time-step control weighs each charge against chgtol, which
-   defaults to 10 fC, more than the gate charge of a kit logic cell, so the self-timed edges of the
-   clock generator's stage-2 path were invisible to it. gmin=1e-10 did not help, and looser
-   tolerances (chgtol=1e-13, abstol=1e-10, vntol=1e-5) failed sooner, in cycle 46. chgtol=1e-16 ran on but
-   doubled the time points (346 against 177 a cycle in 64 cycles at tt with chgtol=1e-15). The
-   clock generator's select and phase lines now carry their estimated wire loads (20 to 50 fF) in
-   the top level, which gives every select edge a charge that the step control sees.
+   (B2X from 1.10 V to 0.10 V). gmin=1e-10 did not help, and looser tolerances (chgtol=1e-13,
+   abstol=1e-10, vntol=1e-5) failed sooner, in cycle 46. A charge tolerance below a kit gate's
+   charge (chgtol=1e-15) kept the steps short at every edge but doubled the time points (346
+   against 177 a cycle in 64 cycles at tt). Estimated wire loads (20 to 50 fF) on the clock
+   generator's select and phase lines, which the top level lacked, did not end the stops either.
+   The cause is in the next entry.
 
 Slow tail in the first integrator's P2
    With the settling window ending at the early phase, the settle bench still found 10.3 ns at tt
@@ -156,3 +155,13 @@ Startup bench released the loop before the bias had settled
    end of P1 of cycle 73 at ss_hot and ss_cold, after a large capacitor swap, which gave 74 cycles
    at both corners. The bench now holds reset until cycle 32, as the modulator bench does, so RST_N
    must stay low for 32 cycles after the supply ramp. The count still starts at the ramp.
+
+Trapezoidal ringing on the clock generator's nodes
+   A look at the last points before one of these stops showed the cause. The internal nodes of the
+   stage-2 select path alternated in sign from one step to the next (sel2_b at +-2 uV while idle,
+   the last delay cell's output at +-30 mV after an edge that a single 0.2 ns step had carried
+   whole). A gate node's own time constant is tens of picoseconds, far shorter than the step, and
+   the trapezoidal rule leaves such modes undamped, so the ringing runs on into the next edge until
+   Newton fails. The estimated wire loads on the select lines did not stop it: CI's run at tt
+   stopped in cycle 232, 4.7 ns into the cycle, at the stage-2 select edge. Gear integration damps
+   these modes and ran 608 cycles at tt before, but at 1.4 times the time, which CI cannot hold.

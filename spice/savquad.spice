@@ -32,8 +32,6 @@ XDRN2 VREFN VSSA cap_cmim w=60u l=60u
 XDRC VCM VSSA cap_cmim w=60u l=60u
 
 * wire loads between the clock generator and the networks, estimated
-* Every select and phase line also carries charge that the simulator's step control can see: a
-* kit gate's own charge lies below its tolerance, and a select edge went unseen without them.
 CWP1 P1 VSSD 50f
 CWP1B P1B VSSD 50f
 CWP2 P2 VSSD 50f

@@ -22,84 +22,116 @@ binary trim on stage 1's capacitor B matches it to A.
 
 ## Results
 
-Figures are from schematic simulations with estimated wire loads, at the corner named.
-The table is filled from `signoff run` and `signoff sim`; see "What is open" for every
-figure not yet met.
-
-Block figures are from a whole `signoff run signoff/savquad.toml` on a clean clone (CI's script,
-schematics with estimated wire loads), made before the last commits: those changed the modulator
-bench's sequencer, the sequencer's schematic key, the start-up reading and the pending list, and
-no block. The ota_loop
-figures at tt, ss_hot and ss_cold come from that run's logs; its ff_cold run failed (see "What is
-open"). The specification's limits, and the project's own for rows marked "own", are in the last
-column.
+Every figure below is from schematic simulations with estimated wire loads; nothing is drawn yet.
+Unless a row says otherwise, the figures come from one whole `signoff run signoff/savquad.toml`
+made by CI's script (`bash .ci/run`) on a clean clone of commit 82831b9. The specification's
+limits, and the project's own for rows marked "own", are in the last column.
 
 | Row | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|---|
-| ota_gain | ota_ac.dc_gain_db | 67.2 | 62.8 | 64.0 | 70.2 | >= 55 dB |
-| loop_phase_margin | ota_loop.pm_deg | 86.9 | 89.0 | 90.5 | no value | >= 60 deg |
-| cmfb_phase_margin | ota_loop.cm_pm_deg | 94.1 | 94.7 | 94.8 | no value | >= 45 deg |
-| loop_phase_margin_p1 (own) | ota_loop.pm_p1_deg | 72.9 | 73.4 | 73.8 | no value | >= 60 deg |
-| loop_phase_margin_stage2 (own) | ota_loop.pm_stage2_deg | 78.6 | 79.5 | 79.4 | no value | >= 60 deg |
-| ota_psrr, worst of 20 samples at tt | ota_psrr.psrr_db | 66.3 | | | | >= 40 dB |
-| ota_cm_error (own) | ota_ac.ocm_error_mv | 6.4 | 10.5 | 0.2 | 3.7 | <= 20 mV |
+| function_tt, function | modulator.tone_dbfs | stopped, cycle 232 | -9.31 | stopped, cycle 472 | -9.52 | -10.12 to -8.12 dBFS |
+| model_agreement | modulator.agree_db | stopped | 0.19 | stopped | 0.41 | <= 0.5 dB |
+| power | modulator.power_mw | stopped | 1.92 | | 2.45 | <= 2.5 mW at tt |
+| settling | settle.t_settle_ns | 7.01 | 9.41 | 10.18 | 5.98 | <= 9 ns |
+| ota_gain | ota_ac.dc_gain_db | 67.0 | 62.8 | 63.6 | 70.0 | >= 55 dB |
+| loop_phase_margin | ota_loop.pm_deg | 84.6 | 87.1 | 88.4 | no value | >= 60 deg |
+| cmfb_phase_margin | ota_loop.cm_pm_deg | 96.6 | 97.2 | 97.0 | no value | >= 45 deg |
+| loop_phase_margin_p1 (own) | ota_loop.pm_p1_deg | 65.5 | 66.1 | 66.5 | no value | >= 60 deg |
+| loop_phase_margin_stage2 (own) | ota_loop.pm_stage2_deg | 75.0 | 76.1 | 75.8 | no value | >= 60 deg |
+| regulator_phase_margin (own) | ota_loop.reg_pm_deg | 57.6 | 59.2 | 55.9 | no value | >= 45 deg |
+| regulator_phase_margin_stage2 (own) | ota_loop.reg_pm_stage2_deg | 60.6 | 62.2 | 58.6 | no value | >= 45 deg |
+| cmfb_phase_margin_stage2 (own) | ota_loop.cm_pm_stage2_deg | 91.3 | 91.1 | 89.9 | no value | >= 45 deg |
+| startup | startup.cycles | 48 | 50 | 54 | 45 | <= 64 cycles |
+| ota_psrr, worst of 20 samples at tt | ota_psrr.psrr_db | 68.3 | | | | >= 40 dB |
+| ota_cm_error (own) | ota_ac.ocm_error_mv | 9.0 | 13.9 | 1.7 | 5.9 | <= 20 mV |
 | comparator_delay | comparator.t_decide_ns | 0.489 | 0.792 | 1.040 | 0.331 | <= 1.5 ns |
 | comparator_holds (own) | comparator.decision_ok | 1 | 1 | 1 | 1 | 1 |
+| comparator_offset (own), 20 samples at tt, by `signoff sim` after CI's run | comparator.offset_mv | -10.97 to 10.24 | | | | -20 to 20 mV |
 | switch_resistance (own) | bootstrap.ron_max_ohm | 73.6 | 108.1 | 101.8 | 56.3 | <= 150 ohm |
 | clock_order (own) | clocks.order_ok | 1 | 1 | 1 | 1 | 1 |
-| stage2_select_delay (own) | clocks.sel2_after_strobe_ns | 3.81 | 5.79 | 5.11 | 2.58 | >= 2 ns |
+| stage2_select_delay (own) | clocks.sel2_after_strobe_ns | 3.81 | 5.80 | 5.12 | 2.58 | >= 2 ns |
 | select_overlap (own) | clocks.overlap_ns | 0 | 0 | 0 | 0 | 0 ns |
-| even_odd_skew (own) | clocks.skew_even_odd_ps | 0.01 | 0.0025 | 0.0025 | 0.015 | <= 3 ps |
-| sign_cs1_input, sign_cs1_dac (own) | sign.* over planned | 1.005, 1.001 | | | | 0.9 to 1.1 |
+| even_odd_skew (own) | clocks.skew_even_odd_ps | 0.0075 | 0.005 | 0.0025 | 0.005 | <= 3 ps |
+| trim_bit_ratio (own), worst of 20 samples at tt | trim_match.bit_ratio_error_pct | 1.31 | | | | <= 5% |
+| trim_mid_code (own), 20 samples at tt | trim_match.cab_mismatch_pct | 0.018 to 0.132 | | | | -0.2 to 0.2% |
+| sign_cs1_input, sign_cs1_dac (own) | sign.* over planned | 0.999, 1.000 | | | | 0.9 to 1.1 |
 | sign_cs2, sign_cd2 (own) | sign.* over planned | 0.995, 0.997 | | | | 0.9 to 1.1 |
 | sign_comparator (own) | sign.sign_comparator | 1 | | | | 1 |
 | logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0, 0 | | | | 0 |
 
-Both planted faults were caught in that run: the PMOS cascode gate on VBP fails ota_gain, and the
+The planted faults were caught in that run: the PMOS cascode gate on VBP fails ota_gain, and the
 polarity bit toggling while its capacitor is in use fails logic_bench.
-
-The whole-modulator rows (function_tt, function, model_agreement, power), settling and startup
-are open: see "What is open".
 
 ### Whole circuit
 
-The whole modulator runs on transistors at tt (schematic, estimated wire loads, kit-cell
-sequencer) in a shortened run of 96 lead-in and 64 recorded cycles, made by hand with
-`benches/modulator.py --cycles 64` outside signoff: tone -9.52 dBFS against -9.04 dBFS from the
-model on the same input, started from cleared states where reset releases the integrators
-(0.48 dB apart; -9.19 dB and 0.33 dB with the model started at cycle 0, as that run printed),
-power 1.47 mW from all supplies and reference pins
-(VDDA 1.34 mW, VDDD 0.10 mW), 51.6% ones, and state swings of 0.64 VREF (stage 1) and 0.49 VREF
-(stage 2) against the model's 0.59 and 0.42. The run took 18 minutes. It is not the
-specification's 512-cycle record, so function_tt and its neighbours stay open.
+The modulator bench runs the whole macro on transistors (both OTAs, bias, comparator, 32
+bootstrapped switches, clock generator and the kit-cell sequencer, about 1,030 MOS) for 96 lead-in
+and 512 recorded cycles with a 0.35 FS tone at 10.7836 MHz, then runs the loop model on the same
+input from the cycle where reset releases the integrators. RST_N is held low for the first 32
+cycles after the supply ramp, which the macro needs so that the bias lines settle and the
+integrators start from zero.
+
+| Corner | tone_dbfs | agree_db | power_mw | Minutes | Points per cycle | Iterations per point |
+|---|---|---|---|---|---|---|
+| tt | stopped in cycle 232 | | | | | |
+| ss_hot | -9.31 | 0.19 | 1.92 | 75.5 | 200.9 | 5.00 |
+| ss_cold | stopped in cycle 472 | | | | | |
+| ff_cold | -9.52 | 0.41 | 2.45 | 79.7 | 231.1 | 4.51 |
+
+The four corners ran side by side with the rest of CI's benches. Where the loop ran through, it
+did its job: the tone lies within 0.4 dB of the ideal model's -9.12 dBFS, and the state swings
+reached 0.65 VREF (stage 1) and 0.46 VREF (stage 2) at ss_hot, against the model's 0.59 and
+0.42. Power includes the OTAs' 1.5 times larger core current (1.47 mW at tt before it); tt has no
+figure, since no whole run at tt reached the end. At tt and ss_cold the run stopped on 'timestep
+too small', which leaves all four whole-circuit rows open (see "What is open").
+
+### Run time of the whole-circuit run
+
+Device evaluation takes over 90% of the run, so the time goes with the number of MOS, the time
+points and the Newton iterations per point. The bench prints all three with its minutes. The
+steps below were each compared on the same circuit at tt.
+
+| Step | Measured | Effect |
+|---|---|---|
+| gear at reltol=1e-3 (the earlier setting) | 89.8 min for 608 cycles at tt, 320 points and 4.3 iterations per point a cycle | reference for the steps below |
+| trapezoidal steps at reltol=1e-3 | 62.6 min for 608 cycles at tt, 196 points and 4.9 iterations per point a cycle; tone 0.005 dB from the gear run | 30% saved; in a 64-cycle run at tt the decisions matched a gear run at reltol=1e-4 for the first 28 active cycles, with stage 1 within 0.93 mV and stage 2 within 3.1 mV at every cycle end; they part after cycle 58, where stage 2 sat at -0.6 mV against +2.6 mV, a toss-up for the comparator |
+| sequencer as XSPICE gates (dropped) | 16-cycle run at tt: 6,843 time points against 2,816, 26,800 Newton iterations against 13,281 | twice as slow, although 220 MOS fewer |
+| RC stage-2 select delay (dropped) | 64 cycles at ff_cold: 167 time points a cycle against 190 with the delay cells | 12% fewer points, but the runs stopped on 'timestep too small' |
+| chgtol=1e-15 (dropped) | 64 cycles at tt: 346 time points a cycle against 177 | the stops went away, at twice the time |
+| estimated wire loads on the clock generator's lines | CI's run, table above | the stops went on: tt stopped in cycle 232, ss_cold in cycle 472 |
+
+The 64-cycle comparisons ran with other simulations side by side on this 8-core machine, so their
+minutes are only comparable with each other. The earlier full runs (62.6 and 89.8 min) were made
+on the design as it first landed.
+
+Both complete runs took over 75 minutes, against the 30 aimed at and the 60 allowed per corner,
+and the bench's bound is 90 minutes so that CI ends within 100. The run is slow because the
+circuit holds about 1,030 MOS, a third of them in the 32 bootstrapped switches and half of the rest
+in the clock generator and the sequencer, and every one of them is evaluated at every Newton
+iteration.
 
 ## What is open
 
 `signoff/pending` lists every row, cell and fault that fails or is not built, each with its reason;
 CI prints it. In short:
 
-- The whole-circuit run is too long for CI. A 16-cycle run at tt took 200 s (12.5 s per cycle,
-  608 cycles extrapolate to 127 minutes); a 160-cycle run took 31 minutes and, after the OTA
-  change below, a 128-cycle run took 17 minutes (7.9 s per cycle, 80 minutes for 608 cycles). An
-  SG13G2 MOS evaluation costs about 8 us on this machine (200 kit inverters, 3 ms per Newton
-  iteration), five times the figure the plan was budgeted on. ``reltol=1e-3`` halved the
-  iterations; running the sequencer's RTL through d_cosim lost its toggles (see doc/failures.rst)
-  and was dropped. The modulator bench is bounded at 45 minutes so that CI ends in its time, so in
-  CI the modulator rows time out and stay open.
-- The first whole-circuit runs overloaded at start-up. The clock generator now clears both
-  integrators while RST_N is low, and the OTA's cascode regulators recover from the P2 kick within
-  the phase. Whether the loop now runs is shown by the run in "Whole circuit" below.
-- Start-up, read at the phase ends: 48 cycles at tt and 42 at ff_cold, but 75 at ss_hot and 84 at
-  ss_cold against the specification's 64 (`signoff sim signoff/savquad.toml startup --corner
-  tt,ss_hot,ss_cold,ff_cold`). The summing-node common modes converge slowly where VCMI sits low
-  (0.22 V at ss_hot, 0.12 V at ss_cold).
-- Settling: the settle bench gives 11.0 to 12.2 ns at the four corners, which is the whole phase,
-  against 9 ns (`signoff sim signoff/savquad.toml settle --corner tt,ss_hot,ss_cold,ff_cold`).
-  Judged against the value at the phase's closing edge, the output has not settled to 0.1% of
-  its step; the early phase falls just before that edge and kicks the output, so the window must
-  end at the early phase before the figure means what the specification asks.
-- At ff_cold the ota_loop bench's AC operating point fails since the OTA's cascode regulators were
-  widened, so the four phase-margin rows have no ff_cold figure.
+- The whole-circuit run does not yet finish at every corner. Trapezoidal integration, which the
+  bench needs to stay near an hour per corner, leaves the clock generator's gate nodes ringing
+  from step to step, and at tt (cycle 232) and ss_cold (cycle 472) the run stopped on 'timestep
+  too small'. Gear integration damps that ringing and ran all 608 cycles at tt on the earlier
+  design, but takes 1.4 times as long, beyond CI's time. function_tt, function, model_agreement
+  and power stay open. The next steps are fewer MOS (the bootstrapped switches at VCM can share
+  their booster) and an integration method that damps the logic nodes without the cost of gear.
+- At ff_cold the ota_loop bench's AC operating point fails again, now that the VCMI branch sinks
+  40 uA; with the earlier bias mirror it converged. The seven phase-margin rows have no ff_cold
+  figure and stay open; tt, ss_hot and ss_cold meet them.
+- Settling: the slowest large step takes 9.41 ns at ss_hot and 10.18 ns at ss_cold against 9 ns
+  (7.01 ns at tt, 5.98 ns at ff_cold). After the P2 kick one cascode is cut off and its gate needs
+  about 5 ns to return at the slow corners, and the summing-node common mode then drifts to the
+  end of the phase. The OTA core now runs at 1.5 times its first current and the regulator loads
+  are doubled, which met 9 ns for the largest steps only.
+- Crossings: the block benches have not yet been run at the specification's crossings (slow and
+  cold at 1.32 V, fast and hot at 1.08 V, passives against transistors).
 - No layout yet (stage 1 network, OTA, comparator), no model bench reading block parameters, no
   trim search, no I/Q down-converter and no flow.
 
@@ -113,7 +145,7 @@ On a fresh machine, from the project's root:
 
 | What | Command |
 |---|---|
-| whole modulator at tt, with its spectrum | `python3 -m pip install -r requirements.txt && make modulator` |
+| whole modulator at tt, with its spectrum (about an hour) | `python3 -m pip install -r requirements.txt && make modulator` |
 | tests (model, measurement code, logic) | `python3 -m pip install -r requirements.txt && make test` |
 | everything CI runs | `bash .ci/run` |
 
