@@ -41,29 +41,29 @@ def cycle_windows(times, p2, p1e, p2e, supply, cycle):
     return begin, p1e_falls[0], p2_rises[0], p2e_falls[0]
 
 
-def largest_steps(times, output, p2, p1e, p2e, supply, cycles):
-    """Settling of the cycle with the largest swap step and of the one with the largest integration step."""
-    swaps, integrations = [], []
-    for cycle in cycles:
-        begin, p1e_fall, p2_rise, p2e_fall = cycle_windows(times, p2, p1e, p2e, supply, cycle)
-        swaps.append((cycle, *settle_time(times, output, begin, p1e_fall)))
-        integrations.append((cycle, *settle_time(times, output, p2_rise, p2e_fall)))
-    swap = max(swaps, key=lambda found: abs(found[2]))
-    integration = max(integrations, key=lambda found: abs(found[2]))
-    return swap, integration
-
-
-def slowest_large_step(times, output, p2, p1e, p2e, supply, cycles):
-    """Slowest settling (cycle, time, step) among the steps of at least half the largest one in their phase.
-
-    A small step is judged against 0.1% of itself, which the switching kicks alone can exceed, so
-    those are left out.
-    """
+def phase_steps(times, output, p2, p1e, p2e, supply, cycles):
+    """(phase, cycle, settling time, step) of the swap and the integration of every cycle."""
     found = []
     for cycle in cycles:
         begin, p1e_fall, p2_rise, p2e_fall = cycle_windows(times, p2, p1e, p2e, supply, cycle)
         found.append(("swap", cycle, *settle_time(times, output, begin, p1e_fall)))
         found.append(("integration", cycle, *settle_time(times, output, p2_rise, p2e_fall)))
+    return found
+
+
+def largest_steps(found):
+    """(cycle, time, step) of the largest swap step and of the largest integration step."""
+    swap, integration = ([(cycle, time, step) for kind, cycle, time, step in found if kind == name]
+                         for name in ("swap", "integration"))
+    return max(swap, key=lambda item: abs(item[2])), max(integration, key=lambda item: abs(item[2]))
+
+
+def slowest_large_step(found):
+    """Slowest settling (cycle, time, step) among the steps of at least half the largest one in their phase.
+
+    A small step is judged against 0.1% of itself, which the switching kicks alone can exceed, so
+    those are left out.
+    """
     largest = {name: max(abs(step) for kind, _, _, step in found if kind == name) for name in ("swap", "integration")}
     large = [(cycle, time, step) for kind, cycle, time, step in found if abs(step) >= largest[kind] / 2]
     return max(large, key=lambda item: item[1])
@@ -76,14 +76,15 @@ def main():
     if table.shape[1] != 8:
         sys.exit("settle.txt needs four vectors")
     times, output, p2, p1e, p2e = (table[:, column] for column in (0, 1, 3, 5, 7))
-    swap, integration = largest_steps(times, output, p2, p1e, p2e, supply, range(FIRST, LAST + 1))
+    found = phase_steps(times, output, p2, p1e, p2e, supply, range(FIRST, LAST + 1))
+    swap, integration = largest_steps(found)
     print(f"swap_cycle = {swap[0]}")
     print(f"swap_step_v = {swap[2]:.4f}")
     print(f"t_swap_ns = {swap[1] * 1e9:.4f}")
     print(f"integration_cycle = {integration[0]}")
     print(f"integration_step_v = {integration[2]:.4f}")
     print(f"t_integration_ns = {integration[1] * 1e9:.4f}")
-    cycle, time, step = slowest_large_step(times, output, p2, p1e, p2e, supply, range(FIRST, LAST + 1))
+    cycle, time, step = slowest_large_step(found)
     print(f"slowest_cycle = {cycle}")
     print(f"slowest_step_v = {step:.4f}")
     print(f"t_slowest_ns = {time * 1e9:.4f}")

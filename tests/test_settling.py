@@ -107,7 +107,7 @@ def test_largest_steps_are_picked_in_either_order():
     import settle_post
     for steps in ([(0.1, 0.05), (0.4, -0.02)], [(0.4, -0.02), (0.1, 0.05)]):
         times, output, p2, p1e, p2e = synthetic_cycles(steps)
-        swap, integration = settle_post.largest_steps(times, output, p2, p1e, p2e, 1.2, range(len(steps)))
+        swap, integration = settle_post.largest_steps(settle_post.phase_steps(times, output, p2, p1e, p2e, 1.2, range(len(steps))))
         assert abs(swap[2]) == pytest.approx(0.4, rel=0.01)
         assert abs(integration[2]) == pytest.approx(0.05, rel=0.01)
         assert swap[1] == pytest.approx(1e-9 * np.log(1000), rel=0.05)
@@ -119,7 +119,7 @@ def test_windows_end_where_the_early_phases_fall():
     import settle_post
     # a 20 mV kick after P1E and P2E fall must not count
     times, output, p2, p1e, p2e = synthetic_cycles([(0.2, 0.1), (-0.2, 0.1)], kick=0.02)
-    swap, integration = settle_post.largest_steps(times, output, p2, p1e, p2e, 1.2, range(2))
+    swap, integration = settle_post.largest_steps(settle_post.phase_steps(times, output, p2, p1e, p2e, 1.2, range(2)))
     assert abs(swap[2]) == pytest.approx(0.2, rel=0.01)
     assert swap[1] == pytest.approx(1e-9 * np.log(1000), rel=0.05)
     assert integration[1] == pytest.approx(0.5e-9 * np.log(1000), rel=0.05)
@@ -133,9 +133,9 @@ def test_a_cycle_without_its_early_phase_fails():
     import settle_post
     times, output, p2, p1e, p2e = synthetic_cycles([(0.2, 0.1), (-0.2, 0.1)])
     with pytest.raises(ValueError):
-        settle_post.largest_steps(times, output, p2, np.zeros_like(p1e), p2e, 1.2, range(2))
+        settle_post.phase_steps(times, output, p2, np.zeros_like(p1e), p2e, 1.2, range(2))
     with pytest.raises(ValueError):
-        settle_post.largest_steps(times, output, p2, p1e, np.zeros_like(p2e), 1.2, range(2))
+        settle_post.phase_steps(times, output, p2, p1e, np.zeros_like(p2e), 1.2, range(2))
 
 
 def test_slowest_large_step_in_either_order():
@@ -147,7 +147,7 @@ def test_slowest_large_step_in_either_order():
         steps = [cases[0][i] for i in order]
         taus = [cases[1][i] for i in order]
         times, output, p2, p1e, p2e = synthetic_cycles(steps, swap_taus=taus)
-        cycle, time, step = settle_post.slowest_large_step(times, output, p2, p1e, p2e, 1.2, range(3))
+        cycle, time, step = settle_post.slowest_large_step(settle_post.phase_steps(times, output, p2, p1e, p2e, 1.2, range(3)))
         assert cycle == order.index(1)
         assert abs(step) == pytest.approx(0.3, rel=0.01)
         assert time == pytest.approx(1.2e-9 * np.log(1000), rel=0.05)
