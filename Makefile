@@ -5,7 +5,7 @@ MODULATOR_MINUTES := 75
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out signoff/corners.toml signoff/savquad.limits.toml,$(CONFIGS))
 
-.PHONY: all gmid sequencer test unit logic modulator signoff lock clean
+.PHONY: all gmid sequencer test unit logic modulator crossings signoff lock clean
 
 all: gmid sequencer
 
@@ -33,6 +33,16 @@ modulator: all
 	@echo "The whole modulator runs 608 clock cycles on transistors: about $(MODULATOR_MINUTES) minutes at tt on one core here."
 	signoff sim signoff/savquad.toml modulator --corner tt
 	$(PYTHON) tools/plot_spectrum.py build/signoff/savquad.sim.modulator doc/modulator_tt_spectrum.png
+
+# each block's short benches once at the crossings beyond CI's corners, outside CI
+CROSSING_BENCHES := ota_ac ota_loop comparator bootstrap clocks trim_match settle startup
+CROSSING_CORNERS := ss_cold_1v32,ff_hot_1v08,ss_hot_bcs,ff_cold_wcs
+crossings: all
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+		signoff sim signoff/crossings/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 \
+			| tee build/crossings/$$bench.log; \
+	done
 
 # every configuration, whole
 signoff: all

@@ -4,8 +4,7 @@ ota_loop: phase margins of the integrator loops, the OTA common-mode loops and t
 .option rshunt=1e12
 
 .param period=23.364n half={period/2} gap=0.4n edge=100p
-.param clocks=1 target1=0.55 target2=0.55 target3=0.55
-.param acop=0 cmcset1=0.4 cmcset2=0.4 cmcset3=0.4
+.param clocks=1 target=0.55
 .param vinj=0 iinj=0 cmcinj=0 cmoinj=0 reginj=0 regcur=0
 
 * supplies and bias
@@ -37,23 +36,20 @@ VBOOST boost 0 {0.55+vdd}
 * CMC holds
 * The output common mode moves about 1000 times as much as CMC, and pA leakage shifts CMC by
 * tens of mV across 1 Gohm, so each hold trims itself at DC until its output common mode
-* equals the clocked one.
+* equals VCM's source value.
 RCMC1 cmc1 hold1 1g
-BHOLD1 hold1 0 v=v(vbn1)+100*((v(o1p)+v(o1n))/2-{target1})
+BHOLD1 hold1 0 v=v(vbn1)+100*((v(o1p)+v(o1n))/2-{target})
 RCMC2 cmc2 hold2 1g
-BHOLD2 hold2 0 v=v(vbn1)+100*((v(o2p)+v(o2n))/2-{target2})
+BHOLD2 hold2 0 v=v(vbn1)+100*((v(o2p)+v(o2n))/2-{target})
 RCMC3 cmc3 hold3 1g
-BHOLD3 hold3 0 v=v(vbn2)+100*((v(o3p)+v(o3n))/2-{target3})
+BHOLD3 hold3 0 v=v(vbn2)+100*((v(o3p)+v(o3n))/2-{target})
 
-* starting point for the AC operating points
-* With the clocks stopped, CMC rests on pA of switch leakage across 1 Gohm while the output
-* common mode moves 1000 times as much. Newton found no operating point from zero at ff_cold, so
-* CMC and the outputs start from their clocked values. The clocked run starts without them.
-.if (acop == 1)
-.nodeset v(cmc1)={cmcset1} v(cmc2)={cmcset2} v(cmc3)={cmcset3}
-.nodeset v(o1p)={target1} v(o1n)={target1} v(o2p)={target2} v(o2n)={target2}
-.nodeset v(o3p)={target3} v(o3n)={target3}
-.endif
+* operating point of the AC runs
+* The clocks stand still at the start of the clocked run, so its initial operating point is the
+* very circuit of the AC runs, with every hold at VCM's source value. Holds trimmed to the clocked
+* output common modes (5 to 9 mV below it), with CMC started from its clocked value, found that
+* operating point or not with the sixth digit of the target (ff_cold), so the AC runs keep
+* VCM's value, which every corner's clocked run has solved.
 
 * stage 1 in its integration phase
 * The P regulator loop is opened between its fold node and its sense pin. The N side is its
@@ -209,13 +205,6 @@ print ocm_error_mv
 
 * voltage injection, with the forward half of the common-mode loop
 alterparam clocks=0
-alterparam acop=1
-alterparam target1=$&ocm1
-alterparam target2=$&ocm2
-alterparam target3=$&ocm3
-alterparam cmcset1=$&cmc1_clocked_v
-alterparam cmcset2=$&cmc2_clocked_v
-alterparam cmcset3=$&cmc3_clocked_v
 alterparam vinj=1
 alterparam cmcinj=1
 reset

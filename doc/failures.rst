@@ -120,8 +120,18 @@ No AC operating point for ota_loop at ff_cold
    ff_cold failed gmin and source stepping, so no phase margin had a figure there. With the clocks
    stopped, each CMC node rests on picoamperes of switch leakage across its 1 Gohm hold, and the
    output common mode moves about 1000 times as much as CMC. Newton found no solution from zero, and
-   the run passed or failed with the fourth digit of the hold's target. The bench now starts CMC and
-   the outputs (.nodeset) from their clocked averages.
+   the run passed or failed with the fourth digit of the hold's target. The bench then started CMC
+   and the outputs (.nodeset) from their clocked averages.
+
+   That held only by chance. With the widened VCMI branch the AC operating point at ff_cold failed
+   again, and hand runs of that operating point alone showed why: with CMC alone started from its
+   clocked value it converged when the targets had seven digits and failed with the six that the
+   bench passes on, and a bounded (tanh) hold failed as well. The clocked run's own operating point
+   is the AC runs' circuit (its clocks stand still at time zero) with every hold at VCM's source
+   value, and it converges at every corner. The AC runs now hold the output common modes there, with
+   no nodesets. At tt this moved the loop's crossover from 180.33 to 180.32 MHz and its phase by
+   0.01 degree (``signoff sim signoff/savquad.toml ota_loop --corner ff_cold,tt,ss_hot,ss_cold``),
+   and every phase margin now has a figure at every corner.
 
 Selects held on through reset lost their boost
    The startup bench at ss_cold, run with VCMI, the bias lines and the gate of stage 1's first
@@ -165,3 +175,27 @@ Trapezoidal ringing on the clock generator's nodes
    Newton fails. The estimated wire loads on the select lines did not stop it: CI's run at tt
    stopped in cycle 232, 4.7 ns into the cycle, at the stage-2 select edge. Gear integration damps
    these modes and ran 608 cycles at tt before, but at 1.4 times the time, which CI cannot hold.
+
+Iteration limit and damped trapezoidal steps did not end the stops
+   The stop at tt is deterministic: a 608-cycle run with every node saved from 5.400 us stopped at
+   5.42982 us again, in cycle 232. Its last two accepted steps were 200 ps each, between steps of
+   500 ps, and together carried the whole stage-2 select edge: the last delay cell's inner node
+   went from 1.2 V to -0.10 V and sel2 to 1.229 V, above the rail, while a2_on and the gates behind
+   it were still halfway. From there Newton failed at every shorter step. A kit gate node holds less
+   charge than chgtol (10 fC), so the truncation-error check does not keep the step short across
+   its edge. Two settings were run over the full record. Raising the Newton limit per point
+   (itl4=100) stopped at exactly the same time at tt. Damped trapezoidal steps (xmu=0.4) passed
+   cycle 232 at tt but stopped at ss_cold in cycle 325 (7.60483 us, node vrefp). A 0.1 ns largest
+   step would have held those edges, but the steps saved at tt show it adds about 80% time points
+   (204 on 253 over the last 30 ns), so its runs were stopped unfinished.
+
+   Short steps around the edge did not help either. With breakpoints every 0.5 ns from 2 to 7.5 ns
+   into each cycle (three PULSE sources on resistors of their own, outside the circuit), which
+   restart the steps short and at first order there, the run at ss_cold took 261 time points a
+   cycle and still stopped in cycle 251, 7.1 ns into it (node vrefp). Gear at reltol=1e-3 with
+   trtol=15 stopped at ss_cold in cycle 147. Gear at reltol=1e-3 ran all 608 cycles at tt (-9.42
+   dBFS, 0.30 dB from the model, 2.17 mW) in 98.6 minutes, with 373 time points and 4.10
+   iterations per point a cycle. Every method and step control met the same kind of stop, each
+   within a few nanoseconds after stage 2's select edge and always after exactly 1,313 iterations
+   on the last point. So the cause looks like a point where Newton cannot converge at all, rather
+   than an integration error. It is not found yet.

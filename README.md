@@ -24,8 +24,11 @@ binary trim on stage 1's capacitor B matches it to A.
 
 Every figure below is from schematic simulations with estimated wire loads; nothing is drawn yet.
 Unless a row says otherwise, the figures come from one whole `signoff run signoff/savquad.toml`
-made by CI's script (`bash .ci/run`) on a clean clone of commit 82831b9. The specification's
-limits, and the project's own for rows marked "own", are in the last column.
+made by CI's script (`bash .ci/run`) on a clean clone of commit 82831b9; a later CI run of
+7ade836 gave the same figures. The ota_loop rows come from `signoff sim signoff/savquad.toml
+ota_loop --corner ff_cold,tt,ss_hot,ss_cold` on the bench as committed now, whose AC runs hold the
+output common modes at VCM. The specification's limits, and the project's own for rows marked
+"own", are in the last column.
 
 | Row | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|---|
@@ -34,13 +37,13 @@ limits, and the project's own for rows marked "own", are in the last column.
 | power | modulator.power_mw | stopped | 1.92 | | 2.45 | <= 2.5 mW at tt |
 | settling | settle.t_settle_ns | 7.01 | 9.41 | 10.18 | 5.98 | <= 9 ns |
 | ota_gain | ota_ac.dc_gain_db | 67.0 | 62.8 | 63.6 | 70.0 | >= 55 dB |
-| loop_phase_margin | ota_loop.pm_deg | 84.6 | 87.1 | 88.4 | no value | >= 60 deg |
-| cmfb_phase_margin | ota_loop.cm_pm_deg | 96.6 | 97.2 | 97.0 | no value | >= 45 deg |
-| loop_phase_margin_p1 (own) | ota_loop.pm_p1_deg | 65.5 | 66.1 | 66.5 | no value | >= 60 deg |
-| loop_phase_margin_stage2 (own) | ota_loop.pm_stage2_deg | 75.0 | 76.1 | 75.8 | no value | >= 60 deg |
-| regulator_phase_margin (own) | ota_loop.reg_pm_deg | 57.6 | 59.2 | 55.9 | no value | >= 45 deg |
-| regulator_phase_margin_stage2 (own) | ota_loop.reg_pm_stage2_deg | 60.6 | 62.2 | 58.6 | no value | >= 45 deg |
-| cmfb_phase_margin_stage2 (own) | ota_loop.cm_pm_stage2_deg | 91.3 | 91.1 | 89.9 | no value | >= 45 deg |
+| loop_phase_margin | ota_loop.pm_deg | 84.6 | 87.1 | 88.4 | 82.8 | >= 60 deg |
+| cmfb_phase_margin | ota_loop.cm_pm_deg | 96.7 | 97.2 | 97.0 | 97.0 | >= 45 deg |
+| loop_phase_margin_p1 (own) | ota_loop.pm_p1_deg | 65.5 | 66.0 | 66.5 | 63.6 | >= 60 deg |
+| loop_phase_margin_stage2 (own) | ota_loop.pm_stage2_deg | 75.1 | 76.1 | 75.8 | 73.4 | >= 60 deg |
+| regulator_phase_margin (own) | ota_loop.reg_pm_deg | 57.5 | 59.0 | 55.9 | 54.8 | >= 45 deg |
+| regulator_phase_margin_stage2 (own) | ota_loop.reg_pm_stage2_deg | 60.6 | 62.1 | 58.6 | 57.9 | >= 45 deg |
+| cmfb_phase_margin_stage2 (own) | ota_loop.cm_pm_stage2_deg | 91.3 | 91.1 | 89.9 | 92.1 | >= 45 deg |
 | startup | startup.cycles | 48 | 50 | 54 | 45 | <= 64 cycles |
 | ota_psrr, worst of 20 samples at tt | ota_psrr.psrr_db | 68.3 | | | | >= 40 dB |
 | ota_cm_error (own) | ota_ac.ocm_error_mv | 9.0 | 13.9 | 1.7 | 5.9 | <= 20 mV |
@@ -99,9 +102,16 @@ steps below were each compared on the same circuit at tt.
 | RC stage-2 select delay (dropped) | 64 cycles at ff_cold: 167 time points a cycle against 190 with the delay cells | 12% fewer points, but the runs stopped on 'timestep too small' |
 | chgtol=1e-15 (dropped) | 64 cycles at tt: 346 time points a cycle against 177 | the stops went away, at twice the time |
 | estimated wire loads on the clock generator's lines | CI's run, table above | the stops went on: tt stopped in cycle 232, ss_cold in cycle 472 |
+| Newton limit itl4=100 (dropped) | 608-cycle run at tt | stopped at the same time in cycle 232 |
+| damped trapezoidal steps, xmu=0.4 (dropped) | 608-cycle runs at tt and ss_cold | passed cycle 232 at tt, stopped at ss_cold in cycle 325 |
+| gear, reltol=1e-3, trtol=15 (dropped) | 608-cycle run at ss_cold | stopped in cycle 147 |
+| breakpoints every 0.5 ns from 2 to 7.5 ns into each cycle (dropped) | 608-cycle run at ss_cold: 261 time points a cycle | stopped in cycle 251 |
+| gear, reltol=1e-3 | 608 cycles at tt: 98.6 min, 373 points and 4.10 iterations per point a cycle; -9.42 dBFS, agree_db 0.30, 2.17 mW | ran through, but beyond the bench's bound |
 
 The 64-cycle comparisons ran with other simulations side by side on this 8-core machine, so their
-minutes are only comparable with each other. The earlier full runs (62.6 and 89.8 min) were made
+minutes are only comparable with each other. The 608-cycle runs of the lower rows were made by
+hand with the bench (`benches/modulator.py --settings ...`) on commit 7ade836, six to eight runs
+side by side. The earlier full runs (62.6 and 89.8 min) were made
 on the design as it first landed.
 
 Both complete runs took over 75 minutes, against the 30 aimed at and the 60 allowed per corner,
@@ -115,23 +125,25 @@ iteration.
 `signoff/pending` lists every row, cell and fault that fails or is not built, each with its reason;
 CI prints it. In short:
 
-- The whole-circuit run does not yet finish at every corner. Trapezoidal integration, which the
-  bench needs to stay near an hour per corner, leaves the clock generator's gate nodes ringing
-  from step to step, and at tt (cycle 232) and ss_cold (cycle 472) the run stopped on 'timestep
-  too small'. Gear integration damps that ringing and ran all 608 cycles at tt on the earlier
-  design, but takes 1.4 times as long, beyond CI's time. function_tt, function, model_agreement
-  and power stay open. The next steps are fewer MOS (the bootstrapped switches at VCM can share
-  their booster) and an integration method that damps the logic nodes without the cost of gear.
-- At ff_cold the ota_loop bench's AC operating point fails again, now that the VCMI branch sinks
-  40 uA; with the earlier bias mirror it converged. The seven phase-margin rows have no ff_cold
-  figure and stay open; tt, ss_hot and ss_cold meet them.
+- The whole-circuit run does not yet finish at every corner. At tt (cycle 232) and ss_cold
+  (cycle 472) it stops on 'timestep too small', each time 4 to 7 ns into a cycle, where stage 2's
+  capacitor select switches. A run with every node saved showed two 200 ps steps carrying that
+  whole edge, after which Newton failed at every shorter step. A raised Newton limit, damped
+  trapezoidal steps (xmu=0.4) and gear with trtol=15 each still stopped at tt or ss_cold. Gear at
+  reltol=1e-3 ran all 608 cycles at tt (-9.42 dBFS, 0.30 dB from the model, 2.17 mW, 373 points
+  a cycle) but took 98.6 minutes with seven runs side by side, beyond the bench's bound.
+  function_tt, function, model_agreement and power stay open. The next steps are a stage-2 select
+  path whose edge the step control sees (or short steps around it), and fewer MOS (the
+  bootstrapped switches at VCM can share their booster).
 - Settling: the slowest large step takes 9.41 ns at ss_hot and 10.18 ns at ss_cold against 9 ns
   (7.01 ns at tt, 5.98 ns at ff_cold). After the P2 kick one cascode is cut off and its gate needs
   about 5 ns to return at the slow corners, and the summing-node common mode then drifts to the
   end of the phase. The OTA core now runs at 1.5 times its first current and the regulator loads
   are doubled, which met 9 ns for the largest steps only.
-- Crossings: the block benches have not yet been run at the specification's crossings (slow and
-  cold at 1.32 V, fast and hot at 1.08 V, passives against transistors).
+- Crossings: `make crossings` runs the block benches at four crossings beyond CI's corners (see
+  Crossings, Results). Three misses are open there: the OTA's output common mode sits 93 mV below
+  VCM at ff, 85 C and 1.08 V, settling takes 10.56 ns at ss, -40 C and 1.32 V, and the trim bits
+  read far from binary at those two crossings.
 - No layout yet (stage 1 network, OTA, comparator), no model bench reading block parameters, no
   trim search, no I/Q down-converter and no flow.
 
@@ -151,6 +163,8 @@ On a fresh machine, from the project's root:
 
 `make all` builds the gm/ID tables (build/gmid) and the sequencer's kit-cell netlist
 (build/sequencer). One bench at one corner: `signoff sim signoff/savquad.toml BENCH --corner tt`.
+`make crossings` runs the block benches at the crossings beyond CI's corners (about 45 minutes with other runs side by side),
+outside CI.
 
 ## Layout of the project
 
