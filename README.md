@@ -132,9 +132,10 @@ CI prints it. In short:
   trapezoidal steps (xmu=0.4) and gear with trtol=15 each still stopped at tt or ss_cold. Gear at
   reltol=1e-3 ran all 608 cycles at tt (-9.42 dBFS, 0.30 dB from the model, 2.17 mW, 373 points
   a cycle) but took 98.6 minutes with seven runs side by side, beyond the bench's bound.
-  function_tt, function, model_agreement and power stay open. The next steps are a stage-2 select
-  path whose edge the step control sees (or short steps around it), and fewer MOS (the
-  bootstrapped switches at VCM can share their booster).
+  Breakpoints every 0.5 ns around that edge stopped too (ss_cold, cycle 251), so the stop looks
+  like a point where Newton cannot converge rather than an integration error. function_tt,
+  function, model_agreement and power stay open. The next steps are to find that point, then
+  fewer MOS (the bootstrapped switches at VCM can share their booster).
 - Settling: the slowest large step takes 9.41 ns at ss_hot and 10.18 ns at ss_cold against 9 ns
   (7.01 ns at tt, 5.98 ns at ff_cold). After the P2 kick one cascode is cut off and its gate needs
   about 5 ns to return at the slow corners, and the summing-node common mode then drifts to the
