@@ -1,7 +1,7 @@
 # savquad build and checks
 PYTHON ?= python3
-# run_minutes of the modulator bench at ss_hot and ff_cold in CI, see the README
-MODULATOR_MINUTES := 75
+# run_minutes of the modulator bench at tt by hand, with other runs side by side, see the README
+MODULATOR_MINUTES := 72
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out signoff/corners.toml signoff/savquad.limits.toml,$(CONFIGS))
 
@@ -30,7 +30,7 @@ logic: sequencer
 
 # whole modulator at the typical corner, with its spectrum
 modulator: all
-	@echo "The whole modulator runs 608 clock cycles on transistors: about $(MODULATOR_MINUTES) minutes at tt on one core here."
+	@echo "The whole modulator runs 608 clock cycles on transistors, in ten segments: about $(MODULATOR_MINUTES) minutes at tt on one core."
 	signoff sim signoff/savquad.toml modulator --corner tt
 	$(PYTHON) tools/plot_spectrum.py build/signoff/savquad.sim.modulator doc/modulator_tt_spectrum.png
 
@@ -39,10 +39,11 @@ CROSSING_BENCHES := ota_ac ota_loop comparator bootstrap clocks trim_match settl
 CROSSING_CORNERS := ss_cold_1v32,ff_hot_1v08,ss_hot_bcs,ff_cold_wcs
 crossings: all
 	@mkdir -p build/crossings
-	@for bench in $(CROSSING_BENCHES); do \
+	@status=0; for bench in $(CROSSING_BENCHES); do \
 		signoff sim signoff/crossings/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 \
-			| tee build/crossings/$$bench.log; \
-	done
+			> build/crossings/$$bench.log 2>&1 || status=1; \
+		cat build/crossings/$$bench.log; \
+	done; exit $$status
 
 # every configuration, whole
 signoff: all

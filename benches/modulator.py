@@ -32,17 +32,27 @@ RELEASE = 32
 SETTINGS = "method=trap reltol=1e-3"
 MAX_STEP = 0.5e-9
 
-DECK = """savquad whole modulator, {cycles} cycles
+# The run goes in segments, each started from every node's voltage at the end of the last. A run
+# in one piece stopped on 'timestep too small' at a few select edges out of thousands, at places
+# that moved with any change of settings, so a segment that stops is run again with a shorter
+# largest step.
+SEGMENT = 64
+RETRY_STEPS = (0.8, 0.6, 0.4)
+# nodes driven by the bench's own sources take no initial condition
+DRIVEN = {"vdda", "vddd", "refp_src", "refn_src", "cm_src", "inp_src", "inn_src", "clk_src", "rst_src",
+          "trim0", "trim1", "trim2", "trim3", "trim4"}
+
+DECK = """savquad whole modulator, cycles {first_cycle} to {last_cycle}
 .include "{header}"
 .option {settings}
 .include "{netlist}"
 .include "{kit_cells}"
 .include "{root}/spice/savquad.spice"
 .param vdd={vdd} vddd={vddd}
-
+{initial}
 * supplies and references through their source impedances
-VDDA vdda 0 PWL(0 0 10n {{vdd}})
-VDDD vddd 0 PWL(0 0 10n {{vddd}})
+VDDA vdda 0 {supply}
+VDDD vddd 0 {supply_digital}
 VREFP refp_src 0 0.85
 RREFP refp_src vrefp 20
 VREFN refn_src 0 0.25
@@ -52,19 +62,19 @@ RCM cm_src vcm 20
 IBIAS 0 ibias 10u
 
 * differential tone, 200 ohm per side
-VINP inp_src 0 SIN({vcm} {half} {tone} {start} 0 0)
-VINN inn_src 0 SIN({vcm} {minus_half} {tone} {start} 0 0)
+VINP inp_src 0 SIN({vcm} {half} {tone} {delay} 0 {phase})
+VINN inn_src 0 SIN({vcm} {minus_half} {tone} {delay} 0 {phase})
 RINP inp_src inp 200
 RINN inn_src inn 200
 
 * clock and reset through kit buffers
 VCLK clk_src 0 PULSE(0 {{vddd}} {start} 100p 100p {high} {period})
 XBCLK clk clk_src vddd 0 sg13g2_buf_4
-VRST rst_src 0 PWL(0 0 {release} 0 {release_end} {{vddd}})
+VRST rst_src 0 {reset}
 XBRST rst_n rst_src vddd 0 sg13g2_buf_1
 
 * trim at mid-code
-VT4 trim4 0 PWL(0 0 10n {{vdd}})
+VT4 trim4 0 {trim}
 VT0 trim0 0 0
 VT1 trim1 0 0
 VT2 trim2 0 0
@@ -76,15 +86,12 @@ CLOAD dout_q 0 5f
 
 .control
 set num_threads=1
-save v(dout) i(vdda) i(vddd) i(vrefp) i(vrefn) i(vcms) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
-* no operating point: the switched-capacitor nodes have no DC path, so the run starts from the ramp
-tran 0.1n {stop} 0 {max_step} uic
-meas tran qa integ i(vdda) from={record} to={stop}
-meas tran qd integ i(vddd) from={record} to={stop}
-meas tran qrp integ i(vrefp) from={record} to={stop}
-meas tran qrn integ i(vrefn) from={record} to={stop}
-meas tran qcm integ i(vcms) from={record} to={stop}
+set filetype=binary
+save all
+tran 0.1n {length} 0 {max_step} {start_mode}
+{measures}
 rusage totiter traniter tranpoints trancuriters
+write {folder}/state.raw
 let v1 = v(xdut.v1p) - v(xdut.v1n)
 let v2 = v(xdut.v2p) - v(xdut.v2n)
 linearize v(dout) v1 v2
@@ -92,6 +99,8 @@ wrdata {folder}/dout.txt v(dout) v1 v2
 .endc
 .end
 """
+
+CHARGES = {"qa": "vdda", "qd": "vddd", "qrp": "vrefp", "qrn": "vrefn", "qcm": "vcms"}
 
 
 def cycle_start(cycle):
@@ -104,19 +113,78 @@ def input_samples(cycles):
     return AMPLITUDE * np.sin(2 * np.pi * TONE * (instants - START))
 
 
-def write_deck(folder, cycles, lead_in, settings, max_step):
+def tone_phase(offset):
+    """Phase in degrees at which a segment starting at offset seconds takes up the tone."""
+    return 360.0 * ((TONE * (offset - START)) % 1.0)
+
+
+def write_deck(folder, first, last, lead_in, total, initial, settings, max_step):
+    """Deck of cycles first to last - 1 in its own time, which starts at first * PERIOD."""
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
-    stop = cycle_start(cycles) + 0.2e-9
+    offset = first * PERIOD
+    end = cycle_start(last) + 0.2e-9 if last == total else last * PERIOD
+    release, release_end = cycle_start(RELEASE), cycle_start(RELEASE) + 100e-12
+
+    # The first segment ramps the supplies and releases reset, with no operating point, since the
+    # switched-capacitor nodes have no DC path. Later ones start where the last left off.
+    if first == 0:
+        supply, supply_digital, trim = "PWL(0 0 10n {vdd})", "PWL(0 0 10n {vddd})", "PWL(0 0 10n {vdd})"
+        reset = f"PWL(0 0 {release} 0 {release_end} {{vddd}})"
+        delay, phase, mode = START, 0.0, "uic"
+    else:
+        if offset < release_end:
+            raise ValueError("a later segment must start after reset is released")
+        supply, supply_digital, trim, reset = "{vdd}", "{vddd}", "{vdd}", "{vddd}"
+        delay, phase, mode = 0.0, tone_phase(offset), ""
+
+    # supply charges over the recorded cycles that fall in this segment
+    record, stop = cycle_start(lead_in), cycle_start(total) + 0.2e-9
+    low, high = max(record, offset), min(stop, end)
+    measures = ""
+    if high > low:
+        measures = "\n".join(f"meas tran {name} integ i({source}) from={low - offset:.12e} to={high - offset:.12e}"
+                              for name, source in CHARGES.items())
+
     text = DECK.format(
-        cycles=cycles, kit_cells=KIT_CELLS, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-        settings=settings, max_step=max_step,
+        first_cycle=first, last_cycle=last - 1, kit_cells=KIT_CELLS, header=os.environ["SIGNOFF_HEADER"],
+        netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, settings=settings, max_step=max_step,
         vdd=vdd, vddd=vddd, vcm=VCM, half=AMPLITUDE * VREF / 2, minus_half=-AMPLITUDE * VREF / 2, tone=TONE,
-        start=START, high=PERIOD / 2 - 100e-12, period=PERIOD, release=cycle_start(RELEASE), release_end=cycle_start(RELEASE) + 100e-12,
-        stop=stop, record=cycle_start(lead_in), folder=folder)
+        supply=supply, supply_digital=supply_digital, trim=trim, reset=reset, delay=delay, phase=f"{phase:.9f}",
+        start=START, high=PERIOD / 2 - 100e-12, period=PERIOD, length=f"{end - offset:.12e}", start_mode=mode,
+        initial=initial, measures=measures, folder=folder)
     deck = folder / "modulator.sp"
     deck.write_text(text)
-    return deck, vdd, vddd
+    return deck, vdd, vddd, offset, measures != ""
+
+
+def initial_conditions(raw):
+    """.ic lines that start the next segment from the last point of this one's raw file."""
+    names, values = measure.read_raw_last(raw)
+    lines = ["* every node's voltage at the end of the last segment"]
+    for name, kind, value in zip(names, *values):
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if kind != "voltage" or "#" in node or node in DRIVEN:
+            continue
+        lines.append(f".ic v({node})={value:.9e}")
+    return "\n".join(lines) + "\n"
+
+
+def run_segment(folder, first, last, lead_in, total, initial, settings, max_step):
+    """One segment in its own folder, run again with shorter steps if it stops. Returns its results."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for attempt, scale in enumerate((1.0,) + RETRY_STEPS):
+        deck, vdd, vddd, offset, measured = write_deck(folder, first, last, lead_in, total, initial, settings,
+                                                       max_step * scale)
+        log = folder / "modulator.log"
+        with open(log, "w") as stream:
+            done = subprocess.run(["ngspice", "-b", str(deck)], stdout=stream, stderr=subprocess.STDOUT, cwd=folder)
+        text = log.read_text(errors="replace")
+        if done.returncode == 0 and "Timestep too small" not in text and "simulation(s) aborted" not in text:
+            return text, attempt, vdd, vddd, offset, measured
+        print(f"segment of cycles {first} to {last - 1} stopped with a largest step of {max_step * scale * 1e9:.2f} ns",
+              file=sys.stderr)
+    sys.exit(f"ngspice failed in the segment of cycles {first} to {last - 1}; see {folder / 'modulator.log'}")
 
 
 def main():
@@ -125,27 +193,44 @@ def main():
     parser.add_argument("--lead-in", type=int, default=96)
     parser.add_argument("--settings", default=SETTINGS, help="simulator options, for comparing settings")
     parser.add_argument("--max-step", type=float, default=MAX_STEP, help="largest time step in seconds")
+    parser.add_argument("--segment", type=int, default=SEGMENT, help="cycles per segment")
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     total = args.lead_in + args.cycles
 
-    deck, vdd, vddd = write_deck(folder, total, args.lead_in, args.settings, args.max_step)
-    log = folder / "modulator.log"
     began = time.monotonic()
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=stream, stderr=subprocess.STDOUT, cwd=folder)
+    edges = list(range(0, total, args.segment)) + [total]
+    if len(edges) > 2 and edges[1] * PERIOD <= cycle_start(RELEASE) + 100e-12:
+        sys.exit(f"the first segment must be longer than the {RELEASE} cycles held in reset")
+    initial, retries = "", 0
+    pieces = []
+    effort = {"points": 0, "iterations": 0}
+    charges = dict.fromkeys(CHARGES, 0.0)
+    for first, last in zip(edges, edges[1:]):
+        segment = folder / f"segment_{first:04d}"
+        text, attempts, vdd, vddd, offset, measured = run_segment(
+            segment, first, last, args.lead_in, total, initial, args.settings, args.max_step)
+        retries += attempts
+        counts = measure.read_counts(text, {"points": "Transient timepoints", "iterations": "Transient iterations"})
+        for key in effort:
+            effort[key] += counts[key]
+        if measured:
+            for name, value in measure.read_measures(text, list(CHARGES)).items():
+                charges[name] += value
+        times, levels, stages = measure.read_wrdata(segment / "dout.txt", columns=3)
+        keep = slice(None) if last == total else times < (last * PERIOD - offset)
+        pieces.append(np.column_stack([times[keep] + offset, levels[keep], stages[0][keep], stages[1][keep]]))
+        if last < total:
+            initial = initial_conditions(segment / "state.raw")
+        (segment / "state.raw").unlink()
     minutes = (time.monotonic() - began) / 60
-    text = log.read_text(errors="replace")
-    if done.returncode != 0 or "Timestep too small" in text or "simulation(s) aborted" in text:
-        sys.exit(f"ngspice failed (exit {done.returncode}); see {log}")
-    effort = measure.read_counts(text, {"points": "Transient timepoints", "iterations": "Transient iterations"})
+    joined = np.vstack(pieces)
+    times, levels, stages = joined[:, 0], joined[:, 1], [joined[:, 2], joined[:, 3]]
 
-    times, levels, stages = measure.read_wrdata(folder / "dout.txt", columns=3)
     instants = [cycle_start(n) + 0.75 * PERIOD for n in range(total)]
     bits = measure.sample_bits(times, levels, instants, vddd)
     record = bits[args.lead_in:]
 
-    charges = measure.read_measures(text, ["qa", "qd", "qrp", "qrn", "qcm"])
     window = cycle_start(total) + 0.2e-9 - cycle_start(args.lead_in)
     supplies = {"vdda": (vdd, charges["qa"]), "vddd": (vddd, charges["qd"]),
                 "vrefp": (0.85, charges["qrp"]), "vrefn": (0.25, charges["qrn"]), "vcm": (VCM, charges["qcm"])}
@@ -170,6 +255,8 @@ def main():
     print(f"run_minutes = {minutes:.2f}")
     print(f"points_per_cycle = {effort['points'] / total:.1f}")
     print(f"iterations_per_point = {effort['iterations'] / effort['points']:.2f}")
+    print(f"segments = {len(edges) - 1}")
+    print(f"segment_retries = {retries}")
 
     # stage outputs just before each strobe, for comparing runs cycle by cycle
     ends = [cycle_start(n + 1) - 0.5e-9 for n in range(total)]

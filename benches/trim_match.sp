@@ -1,8 +1,14 @@
-savquad trim array and integrating capacitor match, stage-1 network at 1 kHz
+savquad trim array and integrating capacitor match, stage-1 network
 * Capacitance is read as the differential charge transfer from the outputs to the summing
 * nodes, through the network's own select and trim switches, so switch parasitics count.
+* It is a transient, not an AC run: the output-side selects are bootstrapped, and at a DC
+* operating point their gates sit where leakage leaves them (0.98 V, 0.43 V over the source,
+* at ss_cold_1v32), which put hundreds of kilohms in series and read CiA as 847 fF at ss_cold.
+* Each select is therefore switched on from its charge phase as in the network, and a 1 kHz
+* reading is avoided too: at ff_hot_1v08 an off trim switch leaks enough to carry part of its
+* bit at 1 kHz, while a step settles in nanoseconds, as in the integration phase.
 
-.param common=0.55 frequency=1k
+.param common=0.55 step=0.1 sel_a=0 sel_b=0 t0=0 t1=0 t2=0 t3=0 t4=0
 
 * supplies and bias
 VDDA vdda 0 {vdd}
@@ -10,8 +16,9 @@ IBIAS 0 ibias 10u
 XBIAS ibias vbp1 vbpc1 vbnc1 vbn1 vbp2 vbpc2 vbnc2 vbn2 vcmi vdda 0 bias_mirror
 
 * outputs driven differentially through the OTA's output impedance stand-in
-VOUTP drivep 0 dc {common} ac 0.5
-VOUTN driven 0 dc {common} ac 0.5 180
+* a differential step of STEP volts at 40 ns, in 1 ns
+VOUTP drivep 0 pwl(0 {common} 40n {common} 41n {common+step/2})
+VOUTN driven 0 pwl(0 {common} 40n {common} 41n {common-step/2})
 ROUTP drivep outp 20
 ROUTN driven outn 20
 
@@ -22,6 +29,14 @@ RSUMP holdp sensep 20
 RSUMN holdn sensen 20
 VSUMP sensep sump 0
 VSUMN sensen sumn 0
+
+* charge into the summing nodes, P less N, integrated on 1 pF: 1 V is 1 pC
+* The integrator shares the run's time steps and method, so it holds exactly the charge that
+* the network's capacitors took; 1 Gohm only defines its operating point (1 ms).
+FQP 0 charge vsump 1
+FQN charge 0 vsumn 1
+CQ charge 0 1p
+RQ charge 0 1g
 
 * input side idle
 VCMS cm_src 0 {common}
@@ -35,50 +50,65 @@ RREFN refn_src vrefn 20
 VLOW low 0 0
 VHIGH high 0 {vdd}
 
-* selects, all off until the control block turns one on
-VAS as 0 0
-VASB asb 0 {vdd}
-VBS bs 0 0
-VBSB bsb 0 {vdd}
-VT0 trim0 0 0
-VT1 trim1 0 0
-VT2 trim2 0 0
-VT3 trim3 0 0
-VT4 trim4 0 0
+* selects: a selected capacitor's switches charge their boost capacitors until 1 ns and are
+* on from then; trim bits are static levels
+VAS as 0 pulse(0 {vdd*sel_a} 1n 100p 100p 1 2)
+VASB asb 0 pulse({vdd} {vdd*(1-sel_a)} 1n 100p 100p 1 2)
+VBS bs 0 pulse(0 {vdd*sel_b} 1n 100p 100p 1 2)
+VBSB bsb 0 pulse({vdd} {vdd*(1-sel_b)} 1n 100p 100p 1 2)
+VT0 trim0 0 {vdd*t0}
+VT1 trim1 0 {vdd*t1}
+VT2 trim2 0 {vdd*t2}
+VT3 trim3 0 {vdd*t3}
+VT4 trim4 0 {vdd*t4}
 
 XNET vcm vcm vrefp vrefn vcmi sump sumn outp outn
 + low high low low high low low high low high as asb low high bs bsb low high
 + trim0 trim1 trim2 trim3 trim4 vdda 0 stage1_network
 
 .control
-op
-let supply = v(vdda)
-set supply = "$&supply"
+set num_threads=1
 
-* capacitor A, straight
+* Runs: -2 is CiA, -1 CiB with the trim off, 0 to 4 CiB with that one bit on. Each reading is
+* the charge taken in the 20 ns after the step less that taken in the 20 ns before it, so a
+* steady leakage current drops out, over the plates' own differential step, in fF.
 * $& keeps six digits, so every B reading is kept as its difference from CiA's reading.
-alter vas dc = $supply
-alter vasb dc = 0
-ac lin 1 1k 1k
-let capacitance = abs(imag(i(vsump) - i(vsumn)))/(2*pi*1e3)*1e15
-set cia = "$&capacitance"
-alter vas dc = 0
-alter vasb dc = $supply
-
-* capacitor B, trim off
-alter vbs dc = $supply
-alter vbsb dc = 0
-ac lin 1 1k 1k
-let delta = abs(imag(i(vsump) - i(vsumn)))/(2*pi*1e3)*1e15 - $cia
-set delta_off = "$&delta"
-
-* capacitor B, one bit at a time
-foreach bit 0 1 2 3 4
-  alter vt$bit dc = $supply
-  ac lin 1 1k 1k
-  let delta = abs(imag(i(vsump) - i(vsumn)))/(2*pi*1e3)*1e15 - $cia
-  set delta_$bit = "$&delta"
-  alter vt$bit dc = 0
+foreach run -2 -1 0 1 2 3 4
+  if $run = -2
+    alterparam sel_a=1
+  else
+    alterparam sel_a=0
+    alterparam sel_b=1
+  end
+  if $run >= 0
+    alterparam t$run=1
+  end
+  reset
+  tran 0.1n 60n
+  let tend = time[length(time)-1]
+  meas tran q0 find v(charge) at=20n
+  meas tran q1 find v(charge) at=40n
+  meas tran q2 find v(charge) at=60n
+  meas tran p1 find v(outp) at=40n
+  meas tran p2 find v(outp) at=60n
+  meas tran n1 find v(outn) at=40n
+  meas tran n2 find v(outn) at=60n
+  let reading = -((q2 - q1) - (q1 - q0))*1e3/((p2 - n2) - (p1 - n1))
+  if tend < 59.9e-9
+    echo "trim_match: run $run stopped early"
+    let reading = 1e9
+  end
+  if $run = -2
+    set cia = "$&reading"
+  else
+    let delta = reading - $cia
+    if $run = -1
+      set delta_off = "$&delta"
+    else
+      set delta_$run = "$&delta"
+      alterparam t$run=0
+    end
+  end
 end
 
 * figures in fF and percent

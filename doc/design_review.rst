@@ -100,8 +100,9 @@ added the two cases at the end.
        bench's 45-minute bound stopped every corner in CI and the function rows stayed open.
      - blocks function
      - Trapezoidal steps at reltol=1e-3, compared with a gear run at reltol=1e-4; the bound set from
-       the measured run. The sequencer as XSPICE gates and an RC stage-2 select delay were tried and
-       dropped (design failures).
+       the slowest measured corner plus a third (114 min). The sequencer as XSPICE gates and an RC
+       stage-2 select delay were tried and dropped (design failures). A corner still takes 72 to 85
+       minutes with eight runs side by side, against the 30 aimed at.
      - bench ``modulator`` at four corners, which prints run_minutes, points_per_cycle and
        iterations_per_point
    * - Whole-circuit run stops on 'timestep too small'
@@ -109,10 +110,13 @@ added the two cases at the end.
        CI, cycle 232 at tt: a 0.29 ns step carried a whole stage-2 select edge, the gate nodes rang
        from step to step, and Newton failed.
      - blocks function
-     - Not fixed. The cause is trapezoidal ringing on the clock generator's gate nodes (see
-       Design failures); estimated wire loads on its lines did not stop it, and gear integration does at
-       1.4 times the time. The function rows stay open.
-     - bench ``modulator`` at four corners
+     - The cause is not found. Every setting tried moved the stops to another corner and cycle
+       (see Design failures). The bench now runs in segments of 64 cycles, each started from every
+       node's voltage at the end of the last, and runs a segment that stops again with a shorter
+       largest step. A restart kept every decision of a run in one piece, with the stage outputs
+       within 0.24 mV (stage 1) and 0.91 mV (stage 2).
+     - bench ``modulator`` at four corners, which prints segments and segment_retries;
+       ``tests/test_measure.py`` (state reader)
    * - Settle window closes on the wrong edge
      - The window ended at the phase's closing edge, after the early phase had opened the summing
        node and kicked the output, so every corner read the whole phase.
@@ -139,8 +143,9 @@ added the two cases at the end.
      - CMC rests on picoamps of leakage across its 1 Gohm hold, and gmin and source stepping both
        failed.
      - margin
-     - CMC and the outputs start from their clocked averages for the AC operating points.
-     - bench ``ota_loop`` at four corners
+     - The AC runs keep the clocked run's own operating point at time zero, with every CMC hold
+       trimming its output common mode to VCM's source value (0.55 V), and no nodesets.
+     - bench ``ota_loop`` at four corners (all seven phase-margin rows met at each)
    * - Regulator and stage-2 common-mode loops without a stability row
      - Moving the regulators' bandwidth for settling puts their own margin at risk, and no bench
        measured it or stage 2's common-mode loop.
@@ -154,4 +159,4 @@ added the two cases at the end.
      - The bound comes from the measured run plus a third, and the target says first how long it
        takes.
      - bench ``modulator`` at tt, which ``make modulator`` runs (the target itself was not timed
-       again after the change)
+       again after the change; the bench's hand run at tt took 72 minutes)

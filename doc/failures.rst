@@ -199,3 +199,50 @@ Iteration limit and damped trapezoidal steps did not end the stops
    within a few nanoseconds after stage 2's select edge and always after exactly 1,313 iterations
    on the last point. So the cause looks like a point where Newton cannot converge at all, rather
    than an integration error. It is not found yet.
+
+A shunt on every node moved the stop to another corner
+   With a 10 Gohm shunt from every node to ground (rshunt=1e10, trapezoidal steps at reltol=1e-3),
+   the bench ran all 608 cycles at tt (-9.41 dBFS, 0.30 dB from the model, 2.18 mW), ss_cold
+   (-9.22 dBFS, 0.10 dB, 1.93 mW) and ff_cold (-9.52 dBFS, 0.40 dB, 2.45 mW), but ss_hot, which
+   had run through without the shunt, stopped in cycle 435 (10.1758 us, node vrefp). Each setting
+   that was tried moved the stops from one corner and cycle to another, so no setting can be shown
+   to end them.
+
+Trim bench read through half-open selects
+   The trim bench read each capacitor from a 1 kHz AC run through the network's own switches. Its
+   operating point failed at every corner and fell back to a transient one, which left the
+   bootstrapped output-side selects with their gates where leakage put them (0.98 V against a 0.55 V
+   source at ss, -40 C, 1.32 V). The selects were then hundreds of kilohms, and the reading fell
+   with frequency (4412 fF at 1 kHz, 102 fF at 500 kHz). CiA read 847 fF at ss_cold instead of
+   about 5500 fF, so the row had passed there by luck, and the bits read far from binary at two
+   crossings. At 1 kHz an off trim switch at ff, 85 C, 1.08 V also leaked enough to carry part of
+   its bit. The bench now switches each select on from its charge phase as the network does, steps
+   the outputs by 0.1 V and integrates the charge into the summing nodes over 20 ns, less the 20 ns
+   before the step, so steady leakage drops out. In ``signoff sim`` runs of trim_match at CI's
+   corners and the four crossings (--samples 0) it read CiA as 5497 fF at ss_cold and kept every bit
+   within 0.04% of binary.
+
+Bias replica's regulator ten times too wide
+   At ff, 85 C, 1.08 V the OTA's output common mode sat 93 mV below VCM. The replica that sets VBN
+   copies the OTA's regulated cascode, but its regulator device had the OTA's width while its load
+   carries a tenth of the OTA's current (5.1 uA against 51 uA). The replica's regulated node
+   therefore sat 86 mV below the OTA's fold node at tt and 102 mV below it there, where the sink
+   copy fell out of saturation and VBN came out about 90 mV high. The regulator is now a tenth as
+   wide (4.5 um), which holds the replica within 15 mV of the fold node. In ``signoff sim`` runs of
+   ota_ac at CI's corners and the crossings the error fell from 93.1 to 2.0 mV there and from 9.0
+   to 1.2 mV at tt, and ota_gain moved by 0.4 dB at most. ota_loop, settle and startup at tt and
+   ss_cold moved by under 0.3 degree, 0.05 ns and one cycle.
+
+Whole-circuit run in segments
+   Since no setting ends the stops, the modulator bench now runs the 608 cycles in ten segments of
+   64 cycles (the last of 32). Each segment after the first starts from every node's voltage at the
+   end of the one before (as .ic lines, with the operating point solved on them), with the supplies
+   and reset at their final levels, the clock in the same phase and the tone's phase carried over.
+   A segment that stops is run again with its largest step at 0.4, 0.3 and then 0.2 ns. In a
+   64-cycle run at tt, a restart after cycle 36 kept all 28 following decisions of the same run in
+   one piece, with stage 1 within 0.24 mV and stage 2 within 0.91 mV at every cycle end. In hand
+   runs of the bench at all four corners (eight runs side by side), ss_hot needed one rerun
+   (cycles 384 to 447) and ss_cold two (cycles 192 to 255 and 256 to 319), each passing with a
+   0.4 ns step, and every corner ran through. Over the full record at tt the segmented run gave
+   -9.4125 dBFS and agree_db 0.2957, 0.010 dB from a tighter run in one piece (reltol=1e-4 with the
+   shunt above, 680 time points a cycle: -9.4223 dBFS, agree_db 0.3055).

@@ -22,6 +22,32 @@ def read_wrdata(path, columns=1):
     return table[:, 0], table[:, 1], [table[:, 2 * k + 1] for k in range(1, columns)]
 
 
+def read_raw_last(path):
+    """Names, kinds and values of every vector at the last point of an ngspice binary raw file (real)."""
+    try:
+        data = open(path, "rb").read()
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error}") from None
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise ValueError(f"{path} is no binary raw file")
+    header = data[:marker].decode("ascii", errors="replace")
+    flags = re.search(r"(?m)^Flags:\s*(.*)$", header)
+    count = re.search(r"(?m)^No\. Variables:\s*(\d+)", header)
+    points = re.search(r"(?m)^No\. Points:\s*(\d+)", header)
+    if not (flags and count and points) or "complex" in flags[1]:
+        raise ValueError(f"{path}: no real vectors with a count and points")
+    width = int(count[1])
+    listed = re.findall(r"(?m)^\s+(\d+)\s+(\S+)\s+(\S+)", header[header.index("Variables:"):])
+    if len(listed) != width:
+        raise ValueError(f"{path} lists {len(listed)} vectors, not {width}")
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != int(points[1]) * width * 8 or int(points[1]) == 0:
+        raise ValueError(f"{path} holds {len(body)} bytes, not {points[1]} points of {width} vectors")
+    values = np.frombuffer(body[-width * 8:], dtype="<f8")
+    return [name for _, name, _ in listed], ([kind for _, _, kind in listed], values)
+
+
 def sample_bits(times, levels, instants, supply):
     """+1 or -1 for a logic waveform at each instant; a level between 30% and 70% of the supply fails."""
     if instants[-1] > times[-1] or instants[0] < times[0]:

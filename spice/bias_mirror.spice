@@ -31,7 +31,10 @@ XQ1S QS1 VBP1 VDDA VDDA sg13_lv_pmos w=8.8u l=1u ng=1 as=2.992p ad=2.992p ps=18.
 XQ1C VBN1 VBPC1 QS1 VDDA sg13_lv_pmos w=5.75u l=0.5u ng=1 as=1.955p ad=1.955p ps=12.18u pd=12.18u
 XQ1N VBN1 QG1 QX1 VSSA sg13_lv_nmos w=2.7u l=0.5u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u
 XQ1K QX1 VBN1 VSSA VSSA sg13_lv_nmos w=2.55u l=1u ng=1 as=0.867p ad=0.867p ps=5.78u pd=5.78u
-XQ1G QG1 QX1 VSSA VSSA sg13_lv_nmos w=45u l=0.5u ng=5 as=15.3p ad=15.3p ps=93.4u pd=93.4u
+* The regulator runs at a tenth of the OTA's (VBNC1 copy of 6 um against 60 um), so it is a
+* tenth as wide and QX1 sits within 15 mV of the OTA's fold node. At the OTA's width it held
+* QX1 86 mV low at tt and 102 mV low at ff_hot_1v08, below the sink copy's saturation voltage.
+XQ1G QG1 QX1 VSSA VSSA sg13_lv_nmos w=4.5u l=0.5u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
 XQ1L QG1 VBNC1 VDDA VDDA sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * stage 1 decoupling, PMOS gates to VDDA
@@ -58,7 +61,7 @@ XQ2S QS2 VBP2 VDDA VDDA sg13_lv_pmos w=8.8u l=1u ng=1 as=2.992p ad=2.992p ps=18.
 XQ2C VBN2 VBPC2 QS2 VDDA sg13_lv_pmos w=5.75u l=0.5u ng=1 as=1.955p ad=1.955p ps=12.18u pd=12.18u
 XQ2N VBN2 QG2 QX2 VSSA sg13_lv_nmos w=2.7u l=0.5u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u
 XQ2K QX2 VBN2 VSSA VSSA sg13_lv_nmos w=2.55u l=1u ng=1 as=0.867p ad=0.867p ps=5.78u pd=5.78u
-XQ2G QG2 QX2 VSSA VSSA sg13_lv_nmos w=45u l=0.5u ng=5 as=15.3p ad=15.3p ps=93.4u pd=93.4u
+XQ2G QG2 QX2 VSSA VSSA sg13_lv_nmos w=4.5u l=0.5u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
 XQ2L QG2 VBNC2 VDDA VDDA sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 XCVBP2 VDDA VBP2 cap_cmim w=30u l=30u

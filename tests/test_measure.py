@@ -65,3 +65,29 @@ def test_counts_are_read_and_a_missing_one_raises():
     assert measure.read_counts(text, labels) == {"points": 5068, "iterations": 10134}
     with pytest.raises(ValueError):
         measure.read_counts(text.replace("timepoints", "steps"), labels)
+
+
+def write_raw(path, rows, names=("time", "a", "b#branch"), kinds=("time", "voltage", "current")):
+    listed = "".join(f"\t{index}\t{name}\t{kind}\n" for index, (name, kind) in enumerate(zip(names, kinds)))
+    header = (f"Title: test\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: {len(names)}\n"
+              f"No. Points: {len(rows)}\nVariables:\n{listed}Binary:\n")
+    path.write_bytes(header.encode() + np.array(rows, dtype="<f8").tobytes())
+
+
+def test_raw_gives_the_last_point(tmp_path):
+    path = tmp_path / "state.raw"
+    write_raw(path, [[0, 0.1, 1e-3], [1e-9, 0.7, -2e-3]])
+    names, (kinds, values) = measure.read_raw_last(path)
+    assert names == ["time", "a", "b#branch"] and kinds[1] == "voltage"
+    assert list(values) == [1e-9, 0.7, -2e-3]
+
+
+def test_a_cut_raw_fails(tmp_path):
+    path = tmp_path / "state.raw"
+    write_raw(path, [[0, 0.1, 1e-3], [1e-9, 0.7, -2e-3]])
+    path.write_bytes(path.read_bytes()[:-8])
+    with pytest.raises(ValueError):
+        measure.read_raw_last(path)
+    path.write_text("Title: test\nNo. Variables: 3\n")
+    with pytest.raises(ValueError):
+        measure.read_raw_last(path)

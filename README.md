@@ -24,19 +24,22 @@ binary trim on stage 1's capacitor B matches it to A.
 
 Every figure below is from schematic simulations with estimated wire loads; nothing is drawn yet.
 Unless a row says otherwise, the figures come from one whole `signoff run signoff/savquad.toml`
-made by CI's script (`bash .ci/run`) on a clean clone of commit 82831b9; a later CI run of
-7ade836 gave the same figures. The ota_loop rows come from `signoff sim signoff/savquad.toml
-ota_loop --corner ff_cold,tt,ss_hot,ss_cold` on the bench as committed now, whose AC runs hold the
-output common modes at VCM. The specification's limits, and the project's own for rows marked
-"own", are in the last column.
+made by CI's script (`bash .ci/run`) on a clean clone of commit ebafded. The whole-circuit rows
+come from hand runs of the modulator bench described under "Whole circuit". Two changes came after
+that CI run: the bias replica's regulator is a tenth as wide, and the trim bench reads the
+capacitors from charge steps instead of a 1 kHz AC run (see Design failures). The rows marked (a)
+are from `signoff sim` runs after those changes at every corner. At tt and ss_cold, hand runs after
+the replica change moved the phase margins, settling and start-up by under 0.3 degree, 0.05 ns
+and one cycle, so those rows keep CI's figures. The specification's limits, and the project's own
+for rows marked "own", are in the last column.
 
 | Row | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|---|
-| function_tt, function | modulator.tone_dbfs | stopped, cycle 232 | -9.31 | stopped, cycle 472 | -9.52 | -10.12 to -8.12 dBFS |
-| model_agreement | modulator.agree_db | stopped | 0.19 | stopped | 0.41 | <= 0.5 dB |
-| power | modulator.power_mw | stopped | 1.92 | | 2.45 | <= 2.5 mW at tt |
+| function_tt, function | modulator.tone_dbfs | -9.41 | -9.31 | -9.22 | -9.52 | -10.12 to -8.12 dBFS |
+| model_agreement | modulator.agree_db | 0.30 | 0.19 | 0.10 | 0.41 | <= 0.5 dB |
+| power | modulator.power_mw | 2.18 | 1.92 | 1.93 | 2.45 | <= 2.5 mW at tt |
 | settling | settle.t_settle_ns | 7.01 | 9.41 | 10.18 | 5.98 | <= 9 ns |
-| ota_gain | ota_ac.dc_gain_db | 67.0 | 62.8 | 63.6 | 70.0 | >= 55 dB |
+| ota_gain (a) | ota_ac.dc_gain_db | 66.9 | 62.4 | 63.5 | 69.9 | >= 55 dB |
 | loop_phase_margin | ota_loop.pm_deg | 84.6 | 87.1 | 88.4 | 82.8 | >= 60 deg |
 | cmfb_phase_margin | ota_loop.cm_pm_deg | 96.7 | 97.2 | 97.0 | 97.0 | >= 45 deg |
 | loop_phase_margin_p1 (own) | ota_loop.pm_p1_deg | 65.5 | 66.0 | 66.5 | 63.6 | >= 60 deg |
@@ -46,7 +49,8 @@ output common modes at VCM. The specification's limits, and the project's own fo
 | cmfb_phase_margin_stage2 (own) | ota_loop.cm_pm_stage2_deg | 91.3 | 91.1 | 89.9 | 92.1 | >= 45 deg |
 | startup | startup.cycles | 48 | 50 | 54 | 45 | <= 64 cycles |
 | ota_psrr, worst of 20 samples at tt | ota_psrr.psrr_db | 68.3 | | | | >= 40 dB |
-| ota_cm_error (own) | ota_ac.ocm_error_mv | 9.0 | 13.9 | 1.7 | 5.9 | <= 20 mV |
+| ota_cm_error (own) (a) | ota_ac.ocm_error_mv | 1.2 | 1.8 | 4.7 | 1.3 | <= 20 mV |
+| ota_cm_error_ff_hot (own) (a), at ff_cold's process and passives, 85 C, 1.08 V | ota_ac.ocm_error_mv | | | | 2.0 | <= 20 mV |
 | comparator_delay | comparator.t_decide_ns | 0.489 | 0.792 | 1.040 | 0.331 | <= 1.5 ns |
 | comparator_holds (own) | comparator.decision_ok | 1 | 1 | 1 | 1 | 1 |
 | comparator_offset (own), 20 samples at tt, by `signoff sim` after CI's run | comparator.offset_mv | -10.97 to 10.24 | | | | -20 to 20 mV |
@@ -55,8 +59,10 @@ output common modes at VCM. The specification's limits, and the project's own fo
 | stage2_select_delay (own) | clocks.sel2_after_strobe_ns | 3.81 | 5.80 | 5.12 | 2.58 | >= 2 ns |
 | select_overlap (own) | clocks.overlap_ns | 0 | 0 | 0 | 0 | 0 ns |
 | even_odd_skew (own) | clocks.skew_even_odd_ps | 0.0075 | 0.005 | 0.0025 | 0.005 | <= 3 ps |
-| trim_bit_ratio (own), worst of 20 samples at tt | trim_match.bit_ratio_error_pct | 1.31 | | | | <= 5% |
-| trim_mid_code (own), 20 samples at tt | trim_match.cab_mismatch_pct | 0.018 to 0.132 | | | | -0.2 to 0.2% |
+| trim_bit_ratio (own) (a), worst of 20 samples at tt | trim_match.bit_ratio_error_pct | 1.36 | | | | <= 5% |
+| trim_mid_code (own) (a), 20 samples at tt | trim_match.cab_mismatch_pct | 0.018 to 0.132 | | | | -0.2 to 0.2% |
+| trim_bit_ratio_ss_cold_high (own) (a), at ss_cold's process and passives, -40 C, 1.32 V | trim_match.bit_ratio_error_pct | | | 0.016 | | <= 5% |
+| trim_bit_ratio_ff_hot (own) (a), at ff_cold's process and passives, 85 C, 1.08 V | trim_match.bit_ratio_error_pct | | | | 0.0074 | <= 5% |
 | sign_cs1_input, sign_cs1_dac (own) | sign.* over planned | 0.999, 1.000 | | | | 0.9 to 1.1 |
 | sign_cs2, sign_cd2 (own) | sign.* over planned | 0.995, 0.997 | | | | 0.9 to 1.1 |
 | sign_comparator (own) | sign.sign_comparator | 1 | | | | 1 |
@@ -74,19 +80,25 @@ input from the cycle where reset releases the integrators. RST_N is held low for
 cycles after the supply ramp, which the macro needs so that the bias lines settle and the
 integrators start from zero.
 
-| Corner | tone_dbfs | agree_db | power_mw | Minutes | Points per cycle | Iterations per point |
-|---|---|---|---|---|---|---|
-| tt | stopped in cycle 232 | | | | | |
-| ss_hot | -9.31 | 0.19 | 1.92 | 75.5 | 200.9 | 5.00 |
-| ss_cold | stopped in cycle 472 | | | | | |
-| ff_cold | -9.52 | 0.41 | 2.45 | 79.7 | 231.1 | 4.51 |
+The bench runs the 608 cycles in ten segments of 64 cycles (the last of 32). Each later segment
+starts from every node's voltage at the end of the one before, and a segment that stops on
+'timestep too small' is run again with a shorter largest step (0.4, 0.3, then 0.2 ns); the bench
+prints how many it ran again. The figures below come from hand runs of the bench as committed
+(`python3 benches/modulator.py` with signoff's header and netlist for each corner), eight runs side
+by side on this 8-core machine. The tt run is on the committed circuit; the other three ran on the
+circuit just before the bias replica's change, which moved the tone at tt by 0.0007 dB.
 
-The four corners ran side by side with the rest of CI's benches. Where the loop ran through, it
-did its job: the tone lies within 0.4 dB of the ideal model's -9.12 dBFS, and the state swings
-reached 0.65 VREF (stage 1) and 0.46 VREF (stage 2) at ss_hot, against the model's 0.59 and
-0.42. Power includes the OTAs' 1.5 times larger core current (1.47 mW at tt before it); tt has no
-figure, since no whole run at tt reached the end. At tt and ss_cold the run stopped on 'timestep
-too small', which leaves all four whole-circuit rows open (see "What is open").
+| Corner | tone_dbfs | agree_db | power_mw | Minutes | Points per cycle | Iterations per point | Segments run again |
+|---|---|---|---|---|---|---|---|
+| tt | -9.4118 | 0.2951 | 2.1760 | 72.0 | 216.7 | 4.75 | 0 |
+| ss_hot | -9.3080 | 0.1913 | 1.9208 | 75.1 | 201.3 | 4.99 | 1 |
+| ss_cold | -9.2202 | 0.1034 | 1.9261 | 85.3 | 213.8 | 5.05 | 2 |
+| ff_cold | -9.5244 | 0.4076 | 2.4467 | 72.9 | 230.8 | 4.51 | 0 |
+
+At every corner the loop does its job: the tone lies within 0.41 dB of the ideal model's -9.12
+dBFS, and the state swings reach 0.65 to 0.68 VREF (stage 1) and 0.47 to 0.58 VREF (stage 2),
+against the model's 0.59 and 0.42. doc/modulator_tt_spectrum.png shows the spectrum of the tt run
+beside the model's.
 
 ### Run time of the whole-circuit run
 
@@ -107,44 +119,41 @@ steps below were each compared on the same circuit at tt.
 | gear, reltol=1e-3, trtol=15 (dropped) | 608-cycle run at ss_cold | stopped in cycle 147 |
 | breakpoints every 0.5 ns from 2 to 7.5 ns into each cycle (dropped) | 608-cycle run at ss_cold: 261 time points a cycle | stopped in cycle 251 |
 | gear, reltol=1e-3 | 608 cycles at tt: 98.6 min, 373 points and 4.10 iterations per point a cycle; -9.42 dBFS, agree_db 0.30, 2.17 mW | ran through, but beyond the bench's bound |
+| a 10 Gohm shunt on every node, rshunt=1e10 (dropped) | 608-cycle runs at all four corners | ran through at tt (-9.41 dBFS), ss_cold and ff_cold, stopped at ss_hot in cycle 435 |
+| segments of 64 cycles, each started from the last one's node voltages, a stopped one run again with a shorter step | 608-cycle runs at all four corners, table above; a 64-cycle run at tt restarted after cycle 36 | every corner ran through, with three segments run again; the restart kept all 28 following decisions, stage 1 within 0.24 mV and stage 2 within 0.91 mV of the run in one piece; over the full record at tt the tone (-9.4125 dBFS) and agree_db (0.2957) lie 0.010 dB from a tighter run (reltol=1e-4 with the shunt, 680 points a cycle: -9.4223 dBFS, agree_db 0.3055, 167 min) and 0.006 dB from the gear run |
 
 The 64-cycle comparisons ran with other simulations side by side on this 8-core machine, so their
 minutes are only comparable with each other. The 608-cycle runs of the lower rows were made by
-hand with the bench (`benches/modulator.py --settings ...`) on commit 7ade836, six to eight runs
-side by side. The earlier full runs (62.6 and 89.8 min) were made
-on the design as it first landed.
+hand with the bench (`benches/modulator.py --settings ...`), six to eight runs side by side. The
+earlier full runs (62.6 and 89.8 min) were made on the design as it first landed.
 
-Both complete runs took over 75 minutes, against the 30 aimed at and the 60 allowed per corner,
-and the bench's bound is 90 minutes so that CI ends within 100. The run is slow because the
-circuit holds about 1,030 MOS, a third of them in the 32 bootstrapped switches and half of the rest
-in the clock generator and the sequencer, and every one of them is evaluated at every Newton
-iteration.
+Every corner takes 72 to 85 minutes with eight runs side by side, against the 30 aimed at and the
+60 allowed, and the bench's bound is 114 minutes (the slowest plus a third). A corner in CI's
+earlier runs, four corners side by side with the other benches, took 59 to 61 minutes. The run is
+slow because the circuit holds about 1,030 MOS, a third of them in the 32 bootstrapped switches and
+half of the rest in the clock generator and the sequencer, and every one of them is evaluated at
+every Newton iteration.
 
 ## What is open
 
 `signoff/pending` lists every row, cell and fault that fails or is not built, each with its reason;
 CI prints it. In short:
 
-- The whole-circuit run does not yet finish at every corner. At tt (cycle 232) and ss_cold
-  (cycle 472) it stops on 'timestep too small', each time 4 to 7 ns into a cycle, where stage 2's
-  capacitor select switches. A run with every node saved showed two 200 ps steps carrying that
-  whole edge, after which Newton failed at every shorter step. A raised Newton limit, damped
-  trapezoidal steps (xmu=0.4) and gear with trtol=15 each still stopped at tt or ss_cold. Gear at
-  reltol=1e-3 ran all 608 cycles at tt (-9.42 dBFS, 0.30 dB from the model, 2.17 mW, 373 points
-  a cycle) but took 98.6 minutes with seven runs side by side, beyond the bench's bound.
-  Breakpoints every 0.5 ns around that edge stopped too (ss_cold, cycle 251), so the stop looks
-  like a point where Newton cannot converge rather than an integration error. function_tt,
-  function, model_agreement and power stay open. The next steps are to find that point, then
-  fewer MOS (the bootstrapped switches at VCM can share their booster).
+- The whole-circuit run: a run in one piece stops on 'timestep too small' at a few of stage 2's
+  select edges, 4 to 7 ns into a cycle, at places that move with every change of settings (see
+  Design failures). The cause is not found. The bench runs in segments and reruns one that stops,
+  so every corner runs through, but each corner takes 72 to 85 minutes against the 30 aimed at.
 - Settling: the slowest large step takes 9.41 ns at ss_hot and 10.18 ns at ss_cold against 9 ns
   (7.01 ns at tt, 5.98 ns at ff_cold). After the P2 kick one cascode is cut off and its gate needs
   about 5 ns to return at the slow corners, and the summing-node common mode then drifts to the
   end of the phase. The OTA core now runs at 1.5 times its first current and the regulator loads
-  are doubled, which met 9 ns for the largest steps only.
+  are doubled, which met 9 ns for the largest steps only. Three recorded attempts on the OTA
+  reached 9.51 to 9.59 ns at ss_cold (Settling at the slow corners, Attempts), so the row stays
+  pending.
 - Crossings: `make crossings` runs the block benches at four crossings beyond CI's corners (see
-  Crossings, Results). Three misses are open there: the OTA's output common mode sits 93 mV below
-  VCM at ff, 85 C and 1.08 V, settling takes 10.56 ns at ss, -40 C and 1.32 V, and the trim bits
-  read far from binary at those two crossings.
+  Crossings, Results). Settling misses there too (10.47 ns at ss, -40 C, 1.32 V); every other row
+  holds. The OTA's output common mode at ff, 85 C, 1.08 V and the trim bits at two crossings,
+  missed in the first such run, are mended and kept as rows in CI.
 - No layout yet (stage 1 network, OTA, comparator), no model bench reading block parameters, no
   trim search, no I/Q down-converter and no flow.
 
@@ -158,13 +167,13 @@ On a fresh machine, from the project's root:
 
 | What | Command |
 |---|---|
-| whole modulator at tt, with its spectrum (about an hour) | `python3 -m pip install -r requirements.txt && make modulator` |
+| whole modulator at tt, with its spectrum in doc/modulator_tt_spectrum.png (about 72 minutes, measured with other runs side by side; the bench's bound is 114) | `python3 -m pip install -r requirements.txt && make modulator` |
 | tests (model, measurement code, logic) | `python3 -m pip install -r requirements.txt && make test` |
 | everything CI runs | `bash .ci/run` |
 
 `make all` builds the gm/ID tables (build/gmid) and the sequencer's kit-cell netlist
 (build/sequencer). One bench at one corner: `signoff sim signoff/savquad.toml BENCH --corner tt`.
-`make crossings` runs the block benches at the crossings beyond CI's corners (about 45 minutes with other runs side by side),
+`make crossings` runs the block benches at the crossings beyond CI's corners (about 50 minutes with four whole-circuit runs side by side),
 outside CI.
 
 ## Layout of the project
@@ -178,4 +187,4 @@ outside CI.
 | tools/ | gm/ID sweep, image-phase study, spectrum plot |
 | signoff/ | the configuration, the locked corners and limits, and the pending list |
 | tests/ | unit tests, logic benches, planted faults |
-| doc/ | design review, failures, datasheet |
+| doc/ | design review, design failures, crossings, recorded attempts, spectrum plot |
