@@ -83,9 +83,10 @@ integrators start from zero.
 The bench runs the 608 cycles in ten segments of 64 cycles (the last of 32). Each later segment
 starts from every node's voltage at the end of the one before, and a segment that stops on
 'timestep too small' is run again with a shorter largest step (0.4, 0.3, then 0.2 ns); the bench
-prints how many it ran again. The figures below come from hand runs of the bench as committed
+prints how many it ran again. The figures below come from hand runs of the bench
 (`python3 benches/modulator.py` with signoff's header and netlist for each corner), eight runs side
-by side on this 8-core machine. The tt run is on the committed circuit; the other three ran on the
+by side on this 8-core machine. The bench then had the 0.4 and 0.3 ns reruns only; the 0.2 ns one
+was added after them, and no run needed the 0.3 ns one. The tt run is on the committed circuit; the other three ran on the
 circuit just before the bias replica's change, which moved the tone at tt by 0.0007 dB.
 
 | Corner | tone_dbfs | agree_db | power_mw | Minutes | Points per cycle | Iterations per point | Segments run again |
