@@ -58,6 +58,8 @@ def pcell(pcell_name, name, **params):
             raise SystemExit(f"kit: {pcell_name} {params} failed\n{result.stdout}{result.stderr}")
     cell = gdstk.read_gds(str(out)).top_level()[0]
     cell.name = name
+    # The PCells' own texts ("well", "sub!") would join unrelated wells by name in the extraction.
+    cell.remove(*cell.labels)
     if cell.bounding_box() is None:
         raise SystemExit(f"kit: {pcell_name} {params} is empty")
     _cells[name] = cell
@@ -74,6 +76,7 @@ def standard_cell(name):
         if cell.name == name:
             flat = cell.copy(name)
             flat.flatten()
+            flat.remove(*flat.labels)
             _cells[name] = flat
             return flat
     raise SystemExit(f"kit: no standard cell {name}")
