@@ -5,9 +5,11 @@ MODULATOR_MINUTES := 72
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out signoff/corners.toml signoff/savquad.limits.toml,$(CONFIGS))
 
-.PHONY: all gmid sequencer test unit logic modulator crossings signoff lock clean
+DRAWN := ota comparator stage1_network
 
-all: gmid sequencer
+.PHONY: all gmid sequencer layout extract test unit logic modulator crossings signoff lock clean
+
+all: gmid sequencer layout extract
 
 # gm/ID tables that the device sizes quote
 gmid: build/gmid/nmos.csv
@@ -18,6 +20,18 @@ build/gmid/nmos.csv: tools/gmid.py
 sequencer: build/sequencer/sequencer.spice
 build/sequencer/sequencer.spice: rtl/sequencer.sv scripts/synth_sequencer.sh
 	bash scripts/synth_sequencer.sh build/sequencer
+
+# drawn blocks, and the switch that two of them hold
+layout: $(DRAWN:%=build/layout/%.gds)
+build/layout/%.gds: layout/%.py layout/kit.py layout/bootstrap_switch.py
+	$(PYTHON) layout/$*.py
+
+# Magic's netlist of each drawn block, its parallel fingers merged back into one device each,
+# which the whole circuit and the block benches of signoff/savquad.toml simulate
+extract: $(DRAWN:%=build/extracted/%.merged.spice)
+build/extracted/%.merged.spice: build/layout/%.gds $(wildcard spice/*.spice) scripts/merge_fingers.py | sequencer
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
 
 # tests of the measuring code, the model and the logic
 test: unit logic
@@ -31,7 +45,12 @@ logic: sequencer
 # whole modulator at the typical corner, with its spectrum
 modulator: all
 	@echo "The whole modulator runs 608 clock cycles on transistors, in ten segments: about $(MODULATOR_MINUTES) minutes at tt on one core."
-	signoff sim signoff/savquad.toml modulator --corner tt
+	@mkdir -p build; log=build/signoff/savquad.sim.modulator/spec/modulator/tt/command.log; \
+	signoff sim signoff/savquad.toml modulator --corner tt > build/modulator.log 2>&1 & sim=$$!; \
+	shown=""; while kill -0 $$sim 2>/dev/null; do \
+		sleep 15; line=$$(grep '^segment [0-9]* of' $$log 2>/dev/null | tail -n 1); \
+		if [ -n "$$line" ] && [ "$$line" != "$$shown" ]; then echo "$$line"; shown=$$line; fi; \
+	done; wait $$sim; status=$$?; cat build/modulator.log; exit $$status
 	$(PYTHON) tools/plot_spectrum.py build/signoff/savquad.sim.modulator doc/modulator_tt_spectrum.png
 
 # each block's short benches once at the crossings beyond CI's corners, outside CI

@@ -17,7 +17,7 @@ import loop  # noqa: E402
 import measure  # noqa: E402
 import spectrum  # noqa: E402
 
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FS = 42.8e6
 PERIOD = 1 / FS
 TONE = 10.7836e6
@@ -147,7 +147,7 @@ def write_deck(folder, first, last, lead_in, total, initial, settings, max_step)
                               for name, source in CHARGES.items())
 
     text = DECK.format(
-        first_cycle=first, last_cycle=last - 1, kit_cells=KIT_CELLS, header=os.environ["SIGNOFF_HEADER"],
+        first_cycle=first, last_cycle=last - 1, kit_cells=Path(os.environ["PDK_ROOT"], KIT_CELLS), header=os.environ["SIGNOFF_HEADER"],
         netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, settings=settings, max_step=max_step,
         vdd=vdd, vddd=vddd, vcm=VCM, half=AMPLITUDE * VREF / 2, minus_half=-AMPLITUDE * VREF / 2, tone=TONE,
         supply=supply, supply_digital=supply_digital, trim=trim, reset=reset, delay=delay, phase=f"{phase:.9f}",
@@ -195,6 +195,8 @@ def main():
     parser.add_argument("--max-step", type=float, default=MAX_STEP, help="largest time step in seconds")
     parser.add_argument("--segment", type=int, default=SEGMENT, help="cycles per segment")
     args = parser.parse_args()
+    if "PDK_ROOT" not in os.environ:
+        sys.exit("modulator: PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     total = args.lead_in + args.cycles
 
@@ -206,7 +208,7 @@ def main():
     pieces = []
     effort = {"points": 0, "iterations": 0}
     charges = dict.fromkeys(CHARGES, 0.0)
-    for first, last in zip(edges, edges[1:]):
+    for index, (first, last) in enumerate(zip(edges, edges[1:]), start=1):
         segment = folder / f"segment_{first:04d}"
         text, attempts, vdd, vddd, offset, measured = run_segment(
             segment, first, last, args.lead_in, total, initial, args.settings, args.max_step)
@@ -223,6 +225,8 @@ def main():
         if last < total:
             initial = initial_conditions(segment / "state.raw")
         (segment / "state.raw").unlink()
+        print(f"segment {index} of {len(edges) - 1} (cycles {first} to {last - 1}) done after "
+              f"{(time.monotonic() - began) / 60:.1f} min", file=sys.stderr, flush=True)
     minutes = (time.monotonic() - began) / 60
     joined = np.vstack(pieces)
     times, levels, stages = joined[:, 0], joined[:, 1], [joined[:, 2], joined[:, 3]]
