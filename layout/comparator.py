@@ -125,22 +125,25 @@ strip_a = mos("nmos", "input_a", -0.93, Y_STRIP_A, "4u", "0.4u", ng=2)
 strip_b = mos("nmos", "input_b", -0.93, Y_STRIP_B, "4u", "0.4u", ng=2)
 box("Metal1", -0.08, Y_TAIL + 1.0, 0.08, Y_STRIP_B + 1.0)
 
-# input gates to the INP (left) and INN (right) columns
-Y_IN_A, Y_INN_B, Y_INP_B = 4.4, 9.8, 10.35
-COLUMN_IN = 1.25
-for s, gate in zip(SIDES, strip_a["gates"]):
-    x = head(gate, Y_STRIP_A - 0.18, Y_IN_A)
-    via1(x, Y_IN_A, m1=(0.22, 0.42))
-    hline("Metal2", x, COLUMN_IN * s, Y_IN_A)
-    via2(COLUMN_IN * s, Y_IN_A)
-for s, gate, y in zip((1, -1), strip_b["gates"], (Y_INN_B, Y_INP_B)):
-    # the two crossings sit at different heights so that their Metal2 lines pass each other
-    x = head(gate, strip_b["y1"] + 0.18, y)
-    via1(x, y, m1=(0.22, 0.42))
-    hline("Metal2", x, COLUMN_IN * s, y)
-    via2(COLUMN_IN * s, y)
+# Input gates. Strip A's gates go to the inner columns (INP left, INN right), strip B's to the
+# outer ones (INN left, INP right), and the two nets cross below the tail, away from the drains.
+Y_IN_A, Y_IN_B = 4.4, 10.5
+COLUMN_IN, COLUMN_IN_OUTER = 1.25, 2.9
+Y_CROSS_INP, Y_CROSS_INN = -1.0, -0.5
+for strip, y, column in ((strip_a, Y_IN_A, COLUMN_IN), (strip_b, Y_IN_B, COLUMN_IN_OUTER)):
+    for s, gate in zip(SIDES, strip["gates"]):
+        y_gate = strip["y0"] - 0.18 if y < strip["y0"] else strip["y1"] + 0.18
+        x = head(gate, y_gate, y)
+        via1(x, y, m1=(0.22, 0.42))
+        hline("Metal2", x, column * s, y)
+        via2(column * s, y)
 for s in SIDES:
-    vline("Metal3", COLUMN_IN * s, 0.9, Y_INP_B if s < 0 else Y_INN_B)
+    vline("Metal3", COLUMN_IN * s, Y_CROSS_INP if s < 0 else Y_CROSS_INN, Y_IN_A)
+    vline("Metal3", COLUMN_IN_OUTER * s, Y_CROSS_INN if s < 0 else Y_CROSS_INP, Y_IN_B)
+for y, x0, x1 in ((Y_CROSS_INP, -COLUMN_IN, COLUMN_IN_OUTER), (Y_CROSS_INN, COLUMN_IN, -COLUMN_IN_OUTER)):
+    via2(x0, y)
+    via2(x1, y)
+    hline("Metal2", x0, x1, y)
 
 # drains to the DRAINP (left) and DRAINN (right) columns
 COLUMN_DRAIN = 1.8
@@ -248,31 +251,33 @@ for buffer, nor in ((buffer_p, nor_n), (buffer_n, nor_p)):
     via1(x_in, y_in, m1=(0.38, 0.31), m2=(0.50, 0.30))
     via2(x_in, y_in, m2=(0.50, 0.30))
 
-# set-reset cross-coupling: OUTN in Metal3, OUTP in Metal2 around it
-x_outn, y_outn = nor_n(1.935, 2.47)
-x_outp, y_outp = nor_p(1.935, 2.47)
-x_b_n, y_b_n = nor_n(1.96, 1.685)
-x_b_p, y_b_p = nor_p(1.96, 1.685)
-via1(x_outn, y_outn, m1=(0.31, 0.50), m2=(0.30, 0.50))
-via2(x_outn, y_outn, m2=(0.30, 0.50))
-hline("Metal3", x_outn, x_b_p, y_outn)
-vline("Metal3", x_b_p, y_outn, y_b_p)
-via2(x_b_p, y_b_p, m2=(0.50, 0.30))
-via1(x_b_p, y_b_p, m1=(0.38, 0.31), m2=(0.50, 0.30))
-via1(x_outp, y_outp, m1=(0.31, 0.50))
-Y_OUTP = Y_ROW + 0.6
-vline("Metal2", x_outp, y_outp, Y_OUTP)
-hline("Metal2", x_outp, -2.6, Y_OUTP)
-vline("Metal2", -2.6, Y_OUTP, y_b_n)
-hline("Metal2", -2.6, x_b_n, y_b_n)
-via1(x_b_n, y_b_n, m1=(0.38, 0.31))
+# Set-reset cross-coupling: OUTN in Metal3 and OUTP in Metal4 take mirrored paths, each under
+# the NOR gates and up to the far gate's B input.
+Y_OUT = Y_ROW + 0.7
+X_OUT = 1.4
+for nor_from, nor_to, metal, s in ((nor_n, nor_p, "Metal3", 1), (nor_p, nor_n, "Metal4", -1)):
+    x_y, y_y = nor_from(1.935, 2.47)
+    x_b, y_b = nor_to(1.96, 1.685)
+    via1(x_y, y_y, m1=(0.31, 0.50), m2=(0.30, 0.50))
+    via2(x_y, y_y, m2=(0.30, 0.50), m3=(0.30, 0.50))
+    via1(x_b, y_b, m1=(0.38, 0.31), m2=(0.50, 0.30))
+    via2(x_b, y_b, m2=(0.50, 0.30), m3=(0.50, 0.30))
+    if metal == "Metal4":
+        pad("Via3", x_y, y_y, 0.19, 0.19)
+        pad("Via3", x_b, y_b, 0.19, 0.19)
+        pad("Metal4", x_y, y_y, 0.30, 0.50)
+        pad("Metal4", x_b, y_b, 0.50, 0.30)
+    vline(metal, x_y, y_y, Y_OUT)
+    hline(metal, x_y, X_OUT * s, Y_OUT)
+    vline(metal, X_OUT * s, Y_OUT, y_b)
+    hline(metal, X_OUT * s, x_b, y_b)
 
 # ports
-kit.label(top, "INP", "Metal3", -COLUMN_IN, 0.9)
-kit.label(top, "INN", "Metal3", COLUMN_IN, 0.9)
+kit.label(top, "INP", "Metal2", 0.5, Y_CROSS_INP)
+kit.label(top, "INN", "Metal2", -0.5, Y_CROSS_INN)
 kit.label(top, "CLK", "Metal3", -COLUMN_CLK, Y_CLK)
-kit.label(top, "OUTP", "Metal2", 0.0, Y_OUTP)
-kit.label(top, "OUTN", "Metal3", 0.0, y_outn)
+kit.label(top, "OUTP", "Metal4", 0.0, Y_OUT)
+kit.label(top, "OUTN", "Metal3", 0.0, Y_OUT)
 kit.label(top, "VDDA", "Metal1", 0.0, Y_ROW)
 kit.label(top, "VSSA", "Metal1", 0.0, Y_TAP + 0.3)
 
