@@ -148,7 +148,7 @@ for y, x0, x1 in ((Y_CROSS_INP, -COLUMN_IN, COLUMN_IN_OUTER), (Y_CROSS_INN, COLU
 # drains to the DRAINP (left) and DRAINN (right) columns
 COLUMN_DRAIN = 1.8
 for s, x, y in ((-1, strip_a["sd"][0], 5.3), (1, strip_a["sd"][2], 5.3),
-                (1, strip_b["sd"][0], 7.9), (-1, strip_b["sd"][2], 8.9)):
+                (1, strip_b["sd"][0], 7.7), (-1, strip_b["sd"][2], 8.3)):
     via1(x, y)
     hline("Metal2", x, COLUMN_DRAIN * s, y)
     via2(COLUMN_DRAIN * s, y)
