@@ -71,20 +71,22 @@ def mos(kind, name, x0, y0, w, l, ng=1, mirror=False):
 
 
 def head(gate, y_from, y, contact_x=None):
-    """Poly from a gate end to a contacted head at height y, with a Metal1 pad."""
+    """Poly from a gate end to a contacted head at height y, beside the gate if contact_x is given."""
     left, right = gate
     if abs(y_from - y) > 1e-6:
         box("GatPoly", left, min(y_from, y), right, max(y_from, y))
-    x = (left + right) / 2 if contact_x is None else contact_x
-    if contact_x is not None:
+    if contact_x is None:
+        x = (left + right) / 2
+        pad("GatPoly", x, y, max(0.30, right - left), 0.30)
+    else:
+        x = contact_x
         box("GatPoly", min(x - 0.15, left), y - 0.15, max(x + 0.15, right), y + 0.15)
-    pad("GatPoly", x, y, max(0.30, right - left) if contact_x is None else 0.30, 0.30)
     pad("Cont", x, y, 0.16, 0.16)
     pad("Metal1", x, y, 0.22, 0.42)
     return x
 
 
-def standard_cell(name, cell_name, x0, y0, mirror=False):
+def standard_cell(cell_name, x0, y0, mirror=False):
     """A kit cell in a row flipped upside down (VDD at y0); mirrored cells grow leftwards from x0."""
     cell = kit.standard_cell(cell_name)
     if mirror:
@@ -97,14 +99,16 @@ def standard_cell(name, cell_name, x0, y0, mirror=False):
     return pin
 
 
+# rows, bottom to top
+Y_TAP, Y_TAIL, Y_STRIP_A, Y_STRIP_B = 0.0, 1.8, 4.8, 7.4
+Y_LATCH_N, Y_LATCH_P, Y_ROW = 11.2, 14.8, 17.6
+
 # substrate tie
-Y_TAP = 0.0
 tap = kit.pcell("ptap1", "tap_vssa", w="9.5u", l="0.6u")
 kit.place(top, tap, -4.75, Y_TAP)
 box("Metal1", -4.75, Y_TAP, 4.75, Y_TAP + 0.6)
 
 # tail, gates on a poly bar below
-Y_TAIL = 1.8
 tail = mos("nmos", "tail", -0.66, Y_TAIL, "4u", "0.13u", ng=2)
 Y_CLK = 1.35
 box("GatPoly", -1.35, Y_CLK - 0.15, 1.35, Y_CLK + 0.15)
@@ -120,7 +124,6 @@ for x in (tail["sd"][0], tail["sd"][2]):
     box("Metal1", x - 0.08, Y_TAP + 0.3, x + 0.08, Y_TAIL)
 
 # input pair, cross-quad: strip A holds INP left and INN right, strip B the reverse
-Y_STRIP_A, Y_STRIP_B = 4.8, 7.4
 strip_a = mos("nmos", "input_a", -0.93, Y_STRIP_A, "4u", "0.4u", ng=2)
 strip_b = mos("nmos", "input_b", -0.93, Y_STRIP_B, "4u", "0.4u", ng=2)
 box("Metal1", -0.08, Y_TAIL + 1.0, 0.08, Y_STRIP_B + 1.0)
@@ -145,17 +148,18 @@ for y, x0, x1 in ((Y_CROSS_INP, -COLUMN_IN, COLUMN_IN_OUTER), (Y_CROSS_INN, COLU
     via2(x1, y)
     hline("Metal2", x0, x1, y)
 
-# drains to the DRAINP (left) and DRAINN (right) columns
+# Drains to the DRAINP (left) and DRAINN (right) columns. Strip B's two drains cross on
+# Metal2 near the strip's middle, where the extracted drain capacitances came out closest.
 COLUMN_DRAIN = 1.8
-for s, x, y in ((-1, strip_a["sd"][0], 5.3), (1, strip_a["sd"][2], 5.3),
-                (1, strip_b["sd"][0], 7.7), (-1, strip_b["sd"][2], 8.3)):
+Y_DRAIN_A, Y_DRAINN_B, Y_DRAINP_B = 5.3, 7.7, 8.3
+for s, x, y in ((-1, strip_a["sd"][0], Y_DRAIN_A), (1, strip_a["sd"][2], Y_DRAIN_A),
+                (1, strip_b["sd"][0], Y_DRAINN_B), (-1, strip_b["sd"][2], Y_DRAINP_B)):
     via1(x, y)
     hline("Metal2", x, COLUMN_DRAIN * s, y)
     via2(COLUMN_DRAIN * s, y)
 
 # latch NMOS and PMOS pairs, one column per side, gates joined in poly
-Y_LATCH_N, Y_LATCH_P = 11.2, 14.8
-Y_CROSS_P, Y_CROSS_N, Y_RESET = 13.6, 14.15, 14.4
+Y_SOURCE, Y_GATE, Y_CROSS_P, Y_CROSS_N, Y_RESET = 11.7, 14.0, 13.6, 14.15, 14.4
 Y_LATCH_TRACK, Y_DRAIN_TRACK = 16.2, 15.3
 COLUMN_CLK = 2.35
 for s, side in zip(SIDES, "PN"):
@@ -166,16 +170,16 @@ for s, side in zip(SIDES, "PN"):
     outer, inner = latch_n["sd"]
 
     # source to the drain column, latch node joined in Metal1
-    via1(outer, 11.7)
-    hline("Metal2", outer, COLUMN_DRAIN * s, 11.7)
-    via2(COLUMN_DRAIN * s, 11.7)
+    via1(outer, Y_SOURCE)
+    hline("Metal2", outer, COLUMN_DRAIN * s, Y_SOURCE)
+    via2(COLUMN_DRAIN * s, Y_SOURCE)
     box("Metal1", inner - 0.08, latch_n["y0"], inner + 0.08, latch_p["y1"])
 
     # gate head outside the column, reaching both crossing tracks
     gate = latch_n["gates"][0]
     box("GatPoly", gate[0], latch_n["y1"], gate[1], latch_p["y0"])
-    head(gate, 14.0, 14.0, contact_x=1.35 * s)
-    box("Metal1", 1.35 * s - 0.11, 13.45, 1.35 * s + 0.11, 14.30)
+    head(gate, Y_GATE, Y_GATE, contact_x=1.35 * s)
+    box("Metal1", 1.35 * s - 0.11, Y_CROSS_P - 0.15, 1.35 * s + 0.11, Y_CROSS_N + 0.15)
 
     # cross-coupling: each latch node runs to the far side's gate head on its own track
     y_node = Y_CROSS_P if s < 0 else Y_CROSS_N
@@ -197,7 +201,7 @@ for s, side in zip(SIDES, "PN"):
 
     # supply sources up to the VDDA rail
     for x in (latch_p["sd"][0], reset_latch["sd"][0], reset_drain["sd"][0]):
-        box("Metal1", x - 0.08, Y_LATCH_P, x + 0.08, 17.6)
+        box("Metal1", x - 0.08, Y_LATCH_P, x + 0.08, Y_ROW)
 
     # reset drains: latch node on its track to the buffer, drain node to its column
     box("Metal1", reset_latch["sd"][1] - 0.08, Y_LATCH_P, reset_latch["sd"][1] + 0.08, Y_LATCH_TRACK)
@@ -207,22 +211,21 @@ for s, side in zip(SIDES, "PN"):
     via1(reset_drain["sd"][1], Y_DRAIN_TRACK)
     hline("Metal2", reset_drain["sd"][1], COLUMN_DRAIN * s, Y_DRAIN_TRACK)
     via2(COLUMN_DRAIN * s, Y_DRAIN_TRACK)
-    vline("Metal3", COLUMN_DRAIN * s, 5.3, Y_DRAIN_TRACK)
+    vline("Metal3", COLUMN_DRAIN * s, Y_DRAIN_A, Y_DRAIN_TRACK)
 
     # Well tie above the reset switches. Its own nBuLay must lie inside the one that the deck
     # generates in this large well, or their union leaves slivers that fail NBL.a.
     well_tap = kit.pcell("ntap1", "tap_vdda", w="1.3u", l="1u")
     kit.place(top, well_tap, -3.2 if s < 0 else 1.9, 16.2)
-    box("Metal1", 3.33 * s, 16.23, 2.9 * s, 17.6)
-    box("Metal1", 2.97 * s, 17.0, 2.13 * s, 17.6)
+    box("Metal1", 3.33 * s, 16.23, 2.9 * s, Y_ROW)
+    box("Metal1", 2.97 * s, 17.0, 2.13 * s, Y_ROW)
 
 # output row, upside down so that its NWell joins the PMOS well
-Y_ROW = 17.6
 box("NWell", -5.14, Y_LATCH_P - 0.31, 5.14, Y_ROW)
-buffer_p = standard_cell("buffer_p", "sg13g2_inv_1", -2.88, Y_ROW, mirror=True)
-nor_n = standard_cell("nor_n", "sg13g2_nor2_2", 0.0, Y_ROW, mirror=True)
-nor_p = standard_cell("nor_p", "sg13g2_nor2_2", 0.0, Y_ROW)
-buffer_n = standard_cell("buffer_n", "sg13g2_inv_1", 2.88, Y_ROW)
+buffer_p = standard_cell("sg13g2_inv_1", -2.88, Y_ROW, mirror=True)
+nor_n = standard_cell("sg13g2_nor2_2", 0.0, Y_ROW, mirror=True)
+nor_p = standard_cell("sg13g2_nor2_2", 0.0, Y_ROW)
+buffer_n = standard_cell("sg13g2_inv_1", 2.88, Y_ROW)
 
 # rails: VDDA below the row, VSSA above it and down both sides
 box("Metal1", -4.9, Y_ROW - 0.22, 4.9, Y_ROW + 0.22)
@@ -251,8 +254,8 @@ for buffer, nor in ((buffer_p, nor_n), (buffer_n, nor_p)):
     via1(x_in, y_in, m1=(0.38, 0.31), m2=(0.50, 0.30))
     via2(x_in, y_in, m2=(0.50, 0.30))
 
-# Set-reset cross-coupling: OUTN in Metal3 and OUTP in Metal4 take mirrored paths, each under
-# the NOR gates and up to the far gate's B input.
+# Set-reset cross-coupling. OUTN on Metal3 and OUTP on Metal4 take mirrored paths along the
+# row's lower half, so that both latch nodes see the same output wiring.
 Y_OUT = Y_ROW + 0.7
 X_OUT = 1.4
 for nor_from, nor_to, metal, s in ((nor_n, nor_p, "Metal3", 1), (nor_p, nor_n, "Metal4", -1)):
