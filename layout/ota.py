@@ -32,8 +32,7 @@ class Mos:
         gates = sorted({(round(a[0], 3), round(b[0], 3)) for a, b in kit.shapes(self.cell, "GatPoly")})
         self.strips = [round(x + s, 3) for s in strips]
         self.gates = [(round(x + a, 3), round(x + b, 3)) for a, b in gates]
-        assert len(self.strips) == ng + 1 and len(self.gates) == ng, (name, len(self.strips), len(self.gates))
-        self.x1 = round(self.strips[-1] + 0.15, 3)
+        assert len(self.strips) == ng + 1 and len(self.gates) == ng, name
 
     def sd(self, strips, y0, y1, left=None, right=None):
         """Metal1 pads and Via1 on the given strips between y0 and y1, under one Metal2 bar."""
@@ -114,13 +113,12 @@ def box(cell, layer, x0, y0, x1, y1):
     kit.rect(cell, layer, snap(x0), snap(y0), snap(x1), snap(y1))
 
 
-def strap(cell, x0, x1, y0, y1, buses, metal="Metal3"):
-    """A vertical strap over y0 to y1 and every bus box it lands on, with via cuts to each."""
+def strap(cell, x0, x1, y0, y1, buses):
+    """A vertical Metal3 strap over y0 to y1 and every Metal2 bus it lands on, with Via2 to each."""
     ys = [y0, y1] + [bus[1] for bus in buses] + [bus[3] for bus in buses]
-    box(cell, metal, x0, min(ys), x1, max(ys))
-    via = {"Metal3": "Via2", "Metal4": "Via3"}[metal]
+    box(cell, "Metal3", x0, min(ys), x1, max(ys))
     for bx0, by0, bx1, by1 in buses:
-        cuts(cell, via, max(x0, bx0), by0, min(x1, bx1), by1)
+        cuts(cell, "Via2", max(x0, bx0), by0, min(x1, bx1), by1)
 
 
 def tap(cell, kind, x0, x1, y0):
@@ -160,9 +158,9 @@ def lower(device, margin=0.15):
     return device.y0 + 0.15, device.y0 + device.wf / 2 - margin
 
 
-def draw_half():
+def draw_half(name, sense_tied):
     """Left half of the core: P side sources, cascodes, regulator, sinks."""
-    half = gdstk.Cell("ota_half")
+    half = gdstk.Cell(f"{name}_half")
 
     # PMOS sources and cascodes
     source = Mos(half, "pmos", 264, 1, 30, SIDE - 41.7, ROW1)
@@ -212,7 +210,8 @@ def draw_half():
     regulator_drain = regulator.sd([1, 3, 5], *upper(regulator), right=TRUNK_GATE[1])
     regulator_source = regulator.sd([0, 2, 4], *lower(regulator))
     sense_y = regulator.gate(range(5), "bottom", right=-49.8)
-    stack(half, -50.3, sense_y, "Metal1", "Metal3")
+    if sense_tied:
+        stack(half, -50.3, sense_y, "Metal1", "Metal3")
     strap(half, TRUNK_GATE[0], TRUNK_GATE[1], regulator_drain[1], load_drain[3], [load_drain, regulator_drain])
     strap(half, -57.0, -56.2, SUB_TIE_A + 0.5, regulator_source[3], [regulator_source])
     stack(half, -56.6, SUB_TIE_A + 0.5, "Metal1", "Metal3", 0.8)
@@ -221,7 +220,10 @@ def draw_half():
     sink_a = Mos(half, "nmos", 76.5, 1, 30, SIDE - 41.7, SINK_A)
     sink_b = Mos(half, "nmos", 76.5, 1, 30, SIDE - 41.7, SINK_B)
     pattern_a, pattern_b = "VCCVVC", "CVVCCV"
-    fingers = lambda pattern, unit: [5 * g + k for g, u in enumerate(pattern) if u == unit for k in range(5)]
+
+    def fingers(pattern, unit):
+        return [5 * group + k for group, name in enumerate(pattern) if name == unit for k in range(5)]
+
     sink_a.gate(fingers(pattern_a, "V"), "top", left=OUTER + 2.8)
     sink_a.gate(fingers(pattern_a, "C"), "bottom", left=OUTER + 1.5, right=-20.2, reach=sink_b.y1 + BUS[0])
     sink_b.gate(fingers(pattern_b, "C"), "top", left=OUTER + 1.5, contacts=False)
@@ -363,9 +365,10 @@ def draw_refresh(half):
         box(half, "Metal4", -20.8, y - 0.2, 0, y + 0.2)
 
 
-def draw():
-    top = gdstk.Cell("ota")
-    half = draw_half()
+def draw(name="ota"):
+    """The OTA, or with name "ota_core" the same core with its regulator sense pins left open."""
+    top = gdstk.Cell(name)
+    half = draw_half(name, name == "ota")
     kit.place(top, half, 0, 0)
     kit.place(top, half, 0, 0, rotation=3.141592653589793, x_reflection=True)
 
@@ -383,8 +386,12 @@ def draw():
 
     # VDDA well and its ties
     box(top, "NWell", OUTER - 0.3, WELL_TIE - 0.5, -OUTER + 0.3, 2.3)
-    tap(top, "ntap1", OUTER, -OUTER, 1.0)
-    tap(top, "ntap1", OUTER, -OUTER, WELL_TIE)
+    for y in (1.0, WELL_TIE):
+        row = tap(top, "ntap1", OUTER, -OUTER, y)
+        box(top, "Metal2", *row)
+        for x0, x1 in ((OUTER + 1.6, TRUNK_VDD[0] - 0.3), (TRUNK_VDD[1] + 0.3, -TRUNK_VDD[1] - 0.3),
+                       (-TRUNK_VDD[0] + 0.3, -OUTER - 1.6)):
+            cuts(top, "Via1", x0, row[1], x1, row[3])
 
     # input pair in its own well on TAIL
     # Drains sit on the even strips, so each drain serves two fingers of one side (one at the
@@ -424,7 +431,7 @@ def draw():
     island(top, 0, bridge_y, "Metal3")
 
     # ports
-    for name, metal, x, y in [
+    for port, metal, x, y in [
         ("PH1", "Metal4", 0, SWITCH_VCM[1] + bootstrap_switch.PINS["CLK"][1]),
         ("PH1B", "Metal4", 0, SWITCH_VCM[1] + bootstrap_switch.PINS["CLKB"][1]),
         ("PH2", "Metal4", 0, SWITCH_OUT[1] + bootstrap_switch.PINS["CLK"][1]),
@@ -438,12 +445,21 @@ def draw():
         ("OUTP", "Metal3", sum(TRUNK_OUT) / 2, SUB_TIE_B - 0.5),
         ("OUTN", "Metal3", -sum(TRUNK_OUT) / 2, SUB_TIE_B - 0.5),
     ]:
-        kit.label(top, name, metal, x, y)
+        kit.label(top, port, metal, x, y)
+    if name == "ota_core":
+        sense_y = NMOS_TOP - 9.0 - 0.55
+        fold_y = INPUT + 8.0
+        for port, metal, x, y in [("SENSEP", "Metal1", -50.3, sense_y), ("SENSEN", "Metal1", 50.3, sense_y),
+                                  ("FOLDP", "Metal3", sum(TRUNK_FOLD) / 2, fold_y),
+                                  ("FOLDN", "Metal3", -sum(TRUNK_FOLD) / 2, fold_y)]:
+            kit.label(top, port, metal, x, y)
     return top
 
 
 if __name__ == "__main__":
-    cell = draw()
-    cell.flatten()
-    kit.write(cell, OUT)
-    print(f"wrote {OUT}")
+    for name in ("ota", "ota_core"):
+        cell = draw(name)
+        cell.flatten()
+        path = OUT.with_name(f"{name}.gds")
+        kit.write(cell, path)
+        print(f"wrote {path}")
