@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""OTA of savquad (spice/ota.spice), drawn by hand from kit PCells into build/layout/ota.gds."""
+"""OTA of savquad (spice/ota.spice), drawn by hand from kit PCells into build/layout/ota.gds and ota_core.gds."""
 
 import sys
 from pathlib import Path
