@@ -203,6 +203,12 @@ let error3 = abs(ocm3 - vcm_clocked_v)
 let ocm_error_mv = 1000*max(error1, max(error2, error3))
 print ocm_error_mv
 
+* The AC runs take their operating point from a pseudo-transient of 5 ms in 1 us steps alone.
+* Newton's iteration with gmin and source stepping found it on the schematic but not with the
+* OTAs extracted. On the schematic the two ways agree within 0.01 mV on every CMC node and within
+* 0.03 mV on stage 1's outputs.
+optran 0 0 0 1u 5m 0
+
 * voltage injection, with the forward half of the common-mode loop
 alterparam clocks=0
 alterparam vinj=1

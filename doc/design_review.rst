@@ -159,4 +159,20 @@ added the two cases at the end.
      - The bound comes from the measured run plus a third, and the target says first how long it
        takes.
      - bench ``modulator`` at tt, which ``make modulator`` runs (the target itself was not timed
-       again after the change; the bench's hand run at tt took 72 minutes)
+       again after the change; the bench's hand run at tt took 72 minutes). The target now prints
+       each segment as it ends, with the minutes so far.
+   * - Extracted core doubles the whole-circuit run
+     - Magic returns one device per finger. With both OTAs and stage1_network extracted, the whole
+       circuit goes from about 1,030 to about 1,970 device evaluations per iteration, and a corner
+       from 72 to 85 minutes to about twice that, past CI's limit.
+     - blocks CI
+     - The project signs off on its own extraction: Magic's netlist with parallel fingers merged back
+       into one device with ng (``scripts/merge_fingers.py``, ``make extract``), which signoff matches
+       against the schematic and compares with Magic's capacitance.
+     - the 64-cycle comparison and the block benches on both netlists (README, Layout);
+       ``tests/test_merge_fingers.py``; CI's time
+   * - Trim units below the kit's smallest MIM
+     - The 1.14 um units (1.2996 um2) break rule MIM.f (1.3 um2), so the array cannot pass DRC.
+     - blocks layout
+     - Units of 1.145 um, with CiB's units set so that mid-code matches CiA with the B side's wiring.
+     - DRC of stage1_network; rows trim_bit_ratio and trim_mid_code on the extraction
