@@ -9,7 +9,4 @@ XMPN PLATEN DB_N VREFP VDDA sg13_lv_pmos w=24u l=0.13u ng=8 as=3.06p ad=3.06p ps
 XMNP PLATEP DB VREFN VSSA sg13_lv_nmos w=8u l=0.13u ng=4 as=1.02p ad=1.02p ps=12.7u pd=12.7u
 XMNN PLATEN D VREFN VSSA sg13_lv_nmos w=8u l=0.13u ng=4 as=1.02p ad=1.02p ps=12.7u pd=12.7u
 
-* wire load, estimated
-CWP PLATEP VSSA 5f
-CWN PLATEN VSSA 5f
 .ends reference_dac

@@ -3,9 +3,15 @@
 + P1 P1B P1E P2 P2B P2E D D_N DB DB_N AS ASB AX AXB BS BSB BX BXB
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDDA VSSA
 
-* sampling capacitors Cs1, 1.25 pF, shared by input and DAC
-XCSP TSP BSP cap_cmim w=28.82u l=28.82u
-XCSN TSN BSN cap_cmim w=28.82u l=28.82u
+* sampling capacitors Cs1, 1.25 pF, shared by input and DAC: four 312.5 fF units each, P N N P
+XCSP0 TSP BSP cap_cmim w=14.38u l=14.38u
+XCSP1 TSP BSP cap_cmim w=14.38u l=14.38u
+XCSP2 TSP BSP cap_cmim w=14.38u l=14.38u
+XCSP3 TSP BSP cap_cmim w=14.38u l=14.38u
+XCSN0 TSN BSN cap_cmim w=14.38u l=14.38u
+XCSN1 TSN BSN cap_cmim w=14.38u l=14.38u
+XCSN2 TSN BSN cap_cmim w=14.38u l=14.38u
+XCSN3 TSN BSN cap_cmim w=14.38u l=14.38u
 
 * input sampling, bootstrapped
 XINP INP BSP P1 P1B VDDA VSSA bootstrap_switch
@@ -20,12 +26,72 @@ XTCN TSN P1E VCMI VSSA sg13_lv_nmos w=8u l=0.13u ng=4 as=1.02p ad=1.02p ps=12.7u
 XTSP TSP P2E SUMP VSSA sg13_lv_nmos w=12u l=0.13u ng=6 as=1.53p ad=1.53p ps=18.0u pd=18.0u
 XTSN TSN P2E SUMN VSSA sg13_lv_nmos w=12u l=0.13u ng=6 as=1.53p ad=1.53p ps=18.0u pd=18.0u
 
-* integrating capacitors, 5 pF; top plate on the summing side
-XCAP SAP OAP cap_cmim w=57.68u l=57.68u
-XCAN SAN OAN cap_cmim w=57.68u l=57.68u
-* CiB is 16 trim LSBs smaller, so mid-code matches CiA
-XCBP SBP OBP cap_cmim w=57.5u l=57.5u
-XCBN SBN OBN cap_cmim w=57.5u l=57.5u
+* integrating capacitors, 5 pF of sixteen 312.5 fF units each; top plate on the summing side
+XCAP0 SAP OAP cap_cmim w=14.38u l=14.38u
+XCAP1 SAP OAP cap_cmim w=14.38u l=14.38u
+XCAP2 SAP OAP cap_cmim w=14.38u l=14.38u
+XCAP3 SAP OAP cap_cmim w=14.38u l=14.38u
+XCAP4 SAP OAP cap_cmim w=14.38u l=14.38u
+XCAP5 SAP OAP cap_cmim w=14.38u l=14.38u
+XCAP6 SAP OAP cap_cmim w=14.38u l=14.38u
+XCAP7 SAP OAP cap_cmim w=14.38u l=14.38u
+XCAP8 SAP OAP cap_cmim w=14.38u l=14.38u
+XCAP9 SAP OAP cap_cmim w=14.38u l=14.38u
+XCAP10 SAP OAP cap_cmim w=14.38u l=14.38u
+XCAP11 SAP OAP cap_cmim w=14.38u l=14.38u
+XCAP12 SAP OAP cap_cmim w=14.38u l=14.38u
+XCAP13 SAP OAP cap_cmim w=14.38u l=14.38u
+XCAP14 SAP OAP cap_cmim w=14.38u l=14.38u
+XCAP15 SAP OAP cap_cmim w=14.38u l=14.38u
+XCAN0 SAN OAN cap_cmim w=14.38u l=14.38u
+XCAN1 SAN OAN cap_cmim w=14.38u l=14.38u
+XCAN2 SAN OAN cap_cmim w=14.38u l=14.38u
+XCAN3 SAN OAN cap_cmim w=14.38u l=14.38u
+XCAN4 SAN OAN cap_cmim w=14.38u l=14.38u
+XCAN5 SAN OAN cap_cmim w=14.38u l=14.38u
+XCAN6 SAN OAN cap_cmim w=14.38u l=14.38u
+XCAN7 SAN OAN cap_cmim w=14.38u l=14.38u
+XCAN8 SAN OAN cap_cmim w=14.38u l=14.38u
+XCAN9 SAN OAN cap_cmim w=14.38u l=14.38u
+XCAN10 SAN OAN cap_cmim w=14.38u l=14.38u
+XCAN11 SAN OAN cap_cmim w=14.38u l=14.38u
+XCAN12 SAN OAN cap_cmim w=14.38u l=14.38u
+XCAN13 SAN OAN cap_cmim w=14.38u l=14.38u
+XCAN14 SAN OAN cap_cmim w=14.38u l=14.38u
+XCAN15 SAN OAN cap_cmim w=14.38u l=14.38u
+* CiB units are 2.15 fF smaller, so CiB is 16 trim LSBs under CiA and mid-code matches it
+XCBP0 SBP OBP cap_cmim w=14.33u l=14.33u
+XCBP1 SBP OBP cap_cmim w=14.33u l=14.33u
+XCBP2 SBP OBP cap_cmim w=14.33u l=14.33u
+XCBP3 SBP OBP cap_cmim w=14.33u l=14.33u
+XCBP4 SBP OBP cap_cmim w=14.33u l=14.33u
+XCBP5 SBP OBP cap_cmim w=14.33u l=14.33u
+XCBP6 SBP OBP cap_cmim w=14.33u l=14.33u
+XCBP7 SBP OBP cap_cmim w=14.33u l=14.33u
+XCBP8 SBP OBP cap_cmim w=14.33u l=14.33u
+XCBP9 SBP OBP cap_cmim w=14.33u l=14.33u
+XCBP10 SBP OBP cap_cmim w=14.33u l=14.33u
+XCBP11 SBP OBP cap_cmim w=14.33u l=14.33u
+XCBP12 SBP OBP cap_cmim w=14.33u l=14.33u
+XCBP13 SBP OBP cap_cmim w=14.33u l=14.33u
+XCBP14 SBP OBP cap_cmim w=14.33u l=14.33u
+XCBP15 SBP OBP cap_cmim w=14.33u l=14.33u
+XCBN0 SBN OBN cap_cmim w=14.33u l=14.33u
+XCBN1 SBN OBN cap_cmim w=14.33u l=14.33u
+XCBN2 SBN OBN cap_cmim w=14.33u l=14.33u
+XCBN3 SBN OBN cap_cmim w=14.33u l=14.33u
+XCBN4 SBN OBN cap_cmim w=14.33u l=14.33u
+XCBN5 SBN OBN cap_cmim w=14.33u l=14.33u
+XCBN6 SBN OBN cap_cmim w=14.33u l=14.33u
+XCBN7 SBN OBN cap_cmim w=14.33u l=14.33u
+XCBN8 SBN OBN cap_cmim w=14.33u l=14.33u
+XCBN9 SBN OBN cap_cmim w=14.33u l=14.33u
+XCBN10 SBN OBN cap_cmim w=14.33u l=14.33u
+XCBN11 SBN OBN cap_cmim w=14.33u l=14.33u
+XCBN12 SBN OBN cap_cmim w=14.33u l=14.33u
+XCBN13 SBN OBN cap_cmim w=14.33u l=14.33u
+XCBN14 SBN OBN cap_cmim w=14.33u l=14.33u
+XCBN15 SBN OBN cap_cmim w=14.33u l=14.33u
 XTRP SBP OBP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDDA VSSA trim_array
 XTRN SBN OBN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDDA VSSA trim_array
 
@@ -53,17 +119,4 @@ XSBN2 SBN BX SUMP VSSA sg13_lv_nmos w=20u l=0.13u ng=10 as=2.55p ad=2.55p ps=30u
 XOBP2 OUTN OBP BX BXB VDDA VSSA bootstrap_switch
 XOBN2 OUTP OBN BX BXB VDDA VSSA bootstrap_switch
 
-* wire loads, estimated: summing nodes, outputs, and the integrating capacitors' bottom plates
-CWSP SUMP VSSA 20f
-CWSN SUMN VSSA 20f
-CWOP OUTP VSSA 40f
-CWON OUTN VSSA 40f
-CWAP OAP VSSA 150f
-CWAN OAN VSSA 150f
-CWBP OBP VSSA 150f
-CWBN OBN VSSA 150f
-CWTP TSP VSSA 10f
-CWTN TSN VSSA 10f
-CWIP BSP VSSA 40f
-CWIN BSN VSSA 40f
 .ends stage1_network

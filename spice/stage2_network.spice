@@ -66,4 +66,7 @@ CWBP OBP VSSA 30f
 CWBN OBN VSSA 30f
 CWTP TP VSSA 5f
 CWTN TN VSSA 5f
+* the reference DAC's plates, held here so that the drawn DAC in stage 1 has no ideal elements
+CWDP BDP VSSA 5f
+CWDN BDN VSSA 5f
 .ends stage2_network
