@@ -11,23 +11,23 @@ import kit  # noqa: E402
 
 # unit capacitors, um
 UNIT_A = 14.38     # CiA and Cs1 units, 312.5 fF
-UNIT_B = 14.33     # CiB units, together 16 trim LSBs under CiA
+UNIT_B = 14.325    # CiB units: 16 trim LSBs under CiA, less the B side's own wiring
 UNIT_TRIM = 1.145  # smallest square that MIM.f allows
 
 # array grid: cell pitch, connector row under the top ring, plate half width
-PITCH_X = 22.0
+PITCH_X = 26.0
 PITCH_Y = 16.4
 CONNECTOR = 4.0
 PLATE = UNIT_A / 2 + 0.6
 
 # exit lines on Metal4, from the column centre: summing-side plate left, output-side plate right
-SUM_LINE = -9.3
-OUT_LINE = 7.4
+SUM_LINE = -12.4
+OUT_LINE = 11.2
 LINE = 1.0
 
-# trim units inside a slot of the top ring, 3.3 um apart
+# trim unit columns inside a slot of the top ring, 3.3 um apart
 TRIM_PITCH = 3.3
-TRIM_LEFT = -7.6
+TRIM_LEFT = -9.9
 
 STUB = 0.3
 SPACE = 0.25
@@ -143,6 +143,9 @@ def cap_array(top, x0, y0, columns, rows, slots=()):
     # dummies tied to VSSA: both plates bridged around the ring, TopVia1 in the bottom row
     for c, r in sorted(ring):
         kit.place(top, dummy, cx(c) - UNIT_A / 2, cy(r) - UNIT_A / 2)
+        if (c, r) == (0, rows + 1):
+            kit.via_array(top, "Via4", cx(c) - LINE / 2, cy(r) - 1.5, cx(c) + LINE / 2, cy(r) + 1.5)
+            exits.append((cx(c), LINE, cy(r) - 1.5, "VSSA"))
         if (c + 1, r) in ring:
             kit.rect(top, "Metal5", cx(c) + 7.0, cy(r) - 2.0, cx(c + 1) - 7.0, cy(r) + 2.0)
             kit.rect(top, "TopMetal1", cx(c) + 6.0, cy(r) - 2.0, cx(c + 1) - 6.0, cy(r) + 2.0)
@@ -150,9 +153,6 @@ def cap_array(top, x0, y0, columns, rows, slots=()):
             if r == 0:
                 kit.via_array(top, "TopVia1", middle - 0.5, cy(r) - 1.0, middle + 0.5, cy(r) + 1.0,
                               size=kit.TOPVIA_SIZE, space=kit.TOPVIA_SPACE, margin=0.0)
-            if r == rows + 1 and c == 0:
-                kit.via_array(top, "Via4", middle - LINE / 2, cy(r) - 1.5, middle + LINE / 2, cy(r) + 1.5)
-                exits.append((middle, LINE, cy(r) - 1.5, "VSSA"))
         if (c, r + 1) in ring:
             kit.rect(top, "Metal5", cx(c) - 2.0, cy(r) + 7.0, cx(c) + 2.0, cy(r + 1) - 7.0)
             kit.rect(top, "TopMetal1", cx(c) - 2.0, cy(r) + 6.0, cx(c) + 2.0, cy(r + 1) - 6.0)
@@ -161,8 +161,10 @@ def cap_array(top, x0, y0, columns, rows, slots=()):
     for index, (plate_net, bottom_net, unit) in enumerate(columns):
         x = cx(index + 1)
         unit_cell = kit.pcell("cmim", f"cmim_{unit}", w=f"{unit}u", l=f"{unit}u")
+        # an odd 5 nm unit sits 2.5 nm off centre, on the grid
+        corner = round((unit / 2) / 0.005) * 0.005
         for r in range(1, rows + 1):
-            kit.place(top, unit_cell, x - unit / 2, cy(r) - unit / 2)
+            kit.place(top, unit_cell, x - corner, cy(r) - corner)
 
         # bottom plate, one sheet with the connector, and the top plate strap
         kit.rect(top, "Metal5", x - PLATE, cy(1) - PLATE, x + PLATE, ceiling + CONNECTOR - 0.2)
@@ -170,57 +172,61 @@ def cap_array(top, x0, y0, columns, rows, slots=()):
             kit.rect(top, "TopMetal1", x - 2.0, cy(1), x + 2.0, cy(rows))
 
         # top plate exit: TopMetal1 onto an island beside the sheet, clear of the MIM edge
-        kit.rect(top, "Metal5", x - 10.0, ceiling - 1.5, x - 8.6, ceiling + CONNECTOR - 0.5)
-        inner = x - unit / 2 + kit.shapes(unit_cell, "TopMetal1")[0][0][0]
+        kit.rect(top, "Metal5", x - 13.1, ceiling - 1.5, x - 11.7, ceiling + CONNECTOR - 0.5)
+        inner = x - corner + kit.shapes(unit_cell, "TopMetal1")[0][0][0]
         kit.rect(top, "TopMetal1", inner, ceiling - 3.0, x - 5.0, ceiling + CONNECTOR - 0.5)
-        kit.rect(top, "TopMetal1", x - 10.0, ceiling - 0.4, x - 5.0, ceiling + CONNECTOR - 0.5)
-        kit.via_array(top, "TopVia1", x - 9.58, ceiling + 0.02, x - 8.70, ceiling + CONNECTOR - 0.92,
+        kit.rect(top, "TopMetal1", x - 13.1, ceiling - 0.4, x - 5.0, ceiling + CONNECTOR - 0.5)
+        kit.via_array(top, "TopVia1", x - 12.68, ceiling + 0.02, x - 11.8, ceiling + CONNECTOR - 0.92,
                       size=kit.TOPVIA_SIZE, space=kit.TOPVIA_SPACE, margin=0.0)
         line = x + SUM_LINE
         kit.via_array(top, "Via4", line - LINE / 2, ceiling - 1.4, line + LINE / 2, ceiling + CONNECTOR - 0.6)
         exits.append((line, LINE, ceiling - 1.4, plate_net))
 
-        # bottom plate exit
+        # bottom plate exit, clear of the trim stacks above a B column
         line = x + OUT_LINE
-        kit.via_array(top, "Via4", line - LINE / 2, ceiling - 3.0, x + PLATE - 0.05, ceiling + CONNECTOR - 0.5)
+        kit.via_array(top, "Via4", x + 6.9, ceiling - 3.0, x + PLATE - 0.05, ceiling + CONNECTOR - 0.5)
+        kit.rect(top, "Metal4", x + 6.9, ceiling - 3.0, line + LINE / 2, ceiling + CONNECTOR - 0.5)
         exits.append((line, LINE, ceiling - 3.0, bottom_net))
 
     top_edge = y0 + (rows + 2) * PITCH_Y + CONNECTOR
     return exits, top_edge, cx, cy(rows + 1), ceiling
 
 
-def trim_slot(top, x, y, ceiling, bits):
-    """Trim units in one top-ring cell at (x, y), bits per unit column; their plates tie to the column's.
+def trim_slot(top, x, y, ceiling, y_stack, bits):
+    """Trim units in one top-ring cell centred at (x, y), one bit or a shield per unit column.
 
-    A bit's units fill its unit columns from the top. Bottom plates join in rows and reach the
-    column's sheet through one Metal5 finger; TopMetal1 strips run up out of the array, where
-    each bit ends in a stack at y_stack. Returns {bit: (x of its stack, lowest strip x, highest)}.
+    A bit's units fill its unit column from the top; its TopMetal1 strip runs up out of the array
+    to a stack at y_stack. Shields are VSSA strips between bits, because the TopMetal1 strips
+    couple about 0.08 fF/um across the minimum space, and an off bit coupled to the bit under
+    test adds to it. Bottom plates join in rows and reach the column's sheet through one Metal5
+    finger. Returns {bit: [(x, y) of its strips' lowest units]} and the shields' x.
     """
     unit = kit.pcell("cmim", "cmim_trim", w=f"{UNIT_TRIM}u", l=f"{UNIT_TRIM}u")
-    count = {bit: bits.count(bit) for bit in set(bits) if bit is not None}
-    per_column = {bit: (2 ** bit) // count[bit] for bit in count}
+    corner = 0.575   # the unit's lower left from its strip centre, on the 5 nm grid
+    count = {bit: bits.count(bit) for bit in set(bits) if bit != "S"}
     xs = [x + TRIM_LEFT + TRIM_PITCH * j for j in range(len(bits))]
     ys = [y + (i - 1.5) * TRIM_PITCH for i in range(4)]
-    corner = 0.575   # the unit's lower left from its strip centre, on the 5 nm grid
-    filled = {}
+    filled, strips, shields = [], {}, []
     for j, bit in enumerate(bits):
-        if bit is None:
+        if bit == "S":
+            shields.append(xs[j])
+            kit.rect(top, "TopMetal1", xs[j] - 0.82, ys[0] - 0.82, xs[j] + 0.82, y_stack + 0.82)
             continue
-        lowest = 4 - per_column[bit]
+        lowest = 4 - (2 ** bit) // count[bit]
         for i in range(lowest, 4):
             kit.place(top, unit, xs[j] - corner, ys[i] - corner)
-            filled[(j, i)] = bit
-    for (j, i) in filled:
-        if (j + 1, i) in filled:
-            kit.rect(top, "Metal5", xs[j] + 1.1, ys[i] - 0.2, xs[j + 1] - 1.1, ys[i] + 0.2)
+            filled.append((j, i))
+        strips.setdefault(bit, []).append((xs[j], ys[lowest]))
+        kit.rect(top, "TopMetal1", xs[j] - 0.82, ys[lowest] - 0.82, xs[j] + 0.82, y_stack + 0.82)
+
+    # bottom plates: each joins the next one in its row, under any shield between
+    for i in range(4):
+        row = sorted(j for j, k in filled if k == i)
+        for left, right in zip(row, row[1:]):
+            kit.rect(top, "Metal5", xs[left] + 1.1, ys[i] - 0.2, xs[right] - 1.1, ys[i] + 0.2)
     finger = x + TRIM_LEFT + TRIM_PITCH * 1.5
     kit.rect(top, "Metal5", finger - 0.2, ceiling + CONNECTOR - 0.4, finger + 0.2, ys[3] + 0.2)
-    strips = {}
-    for j, bit in enumerate(bits):
-        if bit is not None:
-            lowest = 4 - per_column[bit]
-            strips.setdefault(bit, []).append((xs[j], ys[lowest]))
-    return strips
+    return strips, shields
 
 
 def main():
@@ -238,66 +244,71 @@ def main():
     cs_height = 4 * PITCH_Y + CONNECTOR
     ci_x = 6 * PITCH_X + 10.0
 
-    # trim slots: bit 4 in the first B column of each side, bits 3 to 0 in the second
-    slots = {3: ("P", [4, 4, 4, 4, None]), 4: ("N", [4, 4, 4, 4, None]),
-             5: ("N", [3, 3, 2, 1, 0]), 6: ("P", [3, 3, 2, 1, 0])}
+    # trim slots: bits 4 and 1 in the first B column of each side, bits 3, 2 and 0 in the second
+    slots = {3: ("P", [4, 4, 4, 4, "S", 1, "S"]), 4: ("N", [4, 4, 4, 4, "S", 1, "S"]),
+             5: ("N", [3, 3, "S", 2, "S", 0, "S"]), 6: ("P", [3, 3, "S", 2, "S", 0, "S"])}
     cs_exits, array_top, _, _, _ = cap_array(top, 0.0, ci_height - cs_height, cs_columns, 2)
     ci_exits, _, ci_cx, ring_y, ceiling = cap_array(top, ci_x, 0.0, ci_columns, 8, slots=slots)
     up = cs_exits + ci_exits   # (x, width, y from, net) reaching up to the channel
 
     # trim zone above the array: stacks, local tracks, switches
     y_stack = array_top + 1.8
-    level = [array_top + 3.6 + k * 1.0 for k in range(5)]
+    y_ground = array_top + 3.6
+    y_source = array_top + 5.0
     y_switch = array_top + 9.0
     channel_bottom = array_top + 12.0
-    switch_width = {0: 0.5, 1: 1.0, 2: 2.0, 3: 4.0, 4: 8.0}
-    switch_fingers = {0: 1, 1: 1, 2: 2, 3: 4, 4: 8}
-    switch_origin = {4: -5.83, 3: -10.39, 2: -2.77, 1: 1.04, 0: 4.34}
-    stack_column = {4: 2, 3: 0, 2: 2, 1: 3, 0: 4}
+    switch_size = {0: (0.5, 1), 1: (1.0, 1), 2: (2.0, 2), 3: (4.0, 4), 4: (8.0, 8)}
+    stack_column = {4: 2, 3: 1, 2: 3, 1: 5, 0: 5}
     tie = ptap()
     for c, (side, bits) in slots.items():
         x = ci_cx(c)
-        strips = trim_slot(top, x, ring_y, ceiling, bits)
+        strips, shields = trim_slot(top, x, ring_y, ceiling, y_stack, bits)
         sum_line = x + SUM_LINE
         sources = [sum_line]
-        for order, bit in enumerate(sorted(strips, reverse=True)):
+
+        # each bit: strips joined above the array, one Metal4 line from the stack to the switch drain
+        for bit, units in strips.items():
             net = f"TRIM{side}_N{bit}"
-            column_xs = [sx for sx, _ in strips[bit]]
-            for sx, sy in strips[bit]:
-                kit.rect(top, "TopMetal1", sx - 0.82, sy - 0.82, sx + 0.82, y_stack + 0.82)
+            column_xs = [ux for ux, _ in units]
             kit.rect(top, "TopMetal1", min(column_xs) - 0.82, y_stack - 0.82, max(column_xs) + 0.82, y_stack + 0.82)
             stack_x = x + TRIM_LEFT + TRIM_PITCH * stack_column[bit]
             kit.via_stack(top, stack_x, y_stack, "Metal4", "TopMetal1")
-            y_level = level[order]
-            metal4.add(stack_x - STUB / 2, stack_x + STUB / 2, y_stack - 0.15, y_level + 0.15, net)
-            kit.rect(top, "Metal4", stack_x - STUB / 2, y_stack, stack_x + STUB / 2, y_level)
-            kit.via_stack(top, stack_x, y_level, "Metal3", "Metal4")
-
-            # the bit's switch, drain to the bit's track, source to the column's summing line
-            switch, pins, _ = mos("nmos", switch_width[bit], switch_fingers[bit], tap=False)
-            origin = x + switch_origin[bit]
+            width, fingers = switch_size[bit]
+            switch, pins, _ = mos("nmos", width, fingers, tap=False)
+            origin = stack_x - pins["D"][0]
             kit.place(top, switch, origin, y_switch)
-            dx, dy = origin + pins["D"][0], y_switch + pins["D"][1]
+            dy = y_switch + pins["D"][1]
+            kit.via_stack(top, stack_x, dy, "Metal2", "Metal4", 0.3, 0.5)
+            metal4.add(stack_x - STUB / 2, stack_x + STUB / 2, y_stack - 0.15, dy + 0.25, net)
+            kit.rect(top, "Metal4", stack_x - STUB / 2, y_stack, stack_x + STUB / 2, dy)
+
+            # source down to the column's summing line, gate up to the channel
             sx, sy = origin + pins["S"][0], y_switch + pins["S"][1]
-            gx, gy = origin + pins["G"][0], y_switch + pins["G"][1]
-            for px, py, y_to, pnet in ((dx, dy, y_level, net), (sx, sy, level[4], f"SB{side}")):
-                kit.via_stack(top, px, py, "Metal2", "Metal4", 0.3, 0.5)
-                metal4.add(px - STUB / 2, px + STUB / 2, y_to - 0.15, py + 0.15, pnet)
-                kit.rect(top, "Metal4", px - STUB / 2, y_to, px + STUB / 2, py)
-                kit.via_stack(top, px, y_to, "Metal3", "Metal4")
-            kit.rect(top, "Metal3", min(stack_x, dx) - 0.25, y_level - 0.25, max(stack_x, dx) + 0.25, y_level + 0.25)
+            kit.via_stack(top, sx, sy, "Metal2", "Metal4", 0.3, 0.5)
+            metal4.add(sx - STUB / 2, sx + STUB / 2, y_source - 0.15, sy + 0.25, f"SB{side}")
+            kit.rect(top, "Metal4", sx - STUB / 2, y_source, sx + STUB / 2, sy)
+            kit.via_stack(top, sx, y_source, "Metal3", "Metal4")
             sources.append(sx)
+            gx, gy = origin + pins["G"][0], y_switch + pins["G"][1]
             kit.via_stack(top, gx, gy, "Metal2", "Metal4", 0.3, 0.5)
             up.append((gx, STUB, gy, f"TRIM{bit}"))
-        kit.rect(top, "Metal3", min(sources) - LINE / 2 - 0.1, level[4] - 0.25, max(sources) + 0.25, level[4] + 0.25)
-        kit.via_array(top, "Via3", sum_line - LINE / 2, level[4] - 0.25, sum_line + LINE / 2, level[4] + 0.25,
+        kit.rect(top, "Metal3", min(sources) - LINE / 2 - 0.1, y_source - 0.25, max(sources) + 0.25, y_source + 0.25)
+        kit.via_array(top, "Via3", sum_line - LINE / 2, y_source - 0.25, sum_line + LINE / 2, y_source + 0.25,
                       margin=0.03)
 
-        # substrate tie for the trim switches
-        tx, ty = x - 12.1, y_switch + 0.5
+        # shields and the switches' substrate tie on a local VSSA track
+        tx, ty = x + (-4.5 if 3 in strips else 0.0), y_switch + 0.5
         kit.place(top, tie, tx, ty)
         kit.via_stack(top, tx, ty, "Metal2", "Metal4", 0.3, 0.5)
-        up.append((tx, STUB, ty, "VSSA"))
+        up.append((tx, STUB, y_ground, "VSSA"))
+        kit.via_stack(top, tx, y_ground, "Metal3", "Metal4")
+        for shield_x in shields:
+            kit.via_stack(top, shield_x, y_stack, "Metal4", "TopMetal1")
+            metal4.add(shield_x - STUB / 2, shield_x + STUB / 2, y_stack - 0.15, y_ground + 0.15, "VSSA")
+            kit.rect(top, "Metal4", shield_x - STUB / 2, y_stack, shield_x + STUB / 2, y_ground)
+            kit.via_stack(top, shield_x, y_ground, "Metal3", "Metal4")
+        ground = shields + [tx]
+        kit.rect(top, "Metal3", min(ground) - 0.25, y_ground - 0.25, max(ground) + 0.25, y_ground + 0.25)
 
     # channel tracks, bottom to top; summing-side nets far from output-side ones
     order = ["TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "VSSA", "SBP", "SBN", "SAP", "SAN", "SUMP", "SUMN",

@@ -59,39 +59,40 @@ XCAN12 SAN OAN cap_cmim w=14.38u l=14.38u
 XCAN13 SAN OAN cap_cmim w=14.38u l=14.38u
 XCAN14 SAN OAN cap_cmim w=14.38u l=14.38u
 XCAN15 SAN OAN cap_cmim w=14.38u l=14.38u
-* CiB units are 2.15 fF smaller, so CiB is 16 trim LSBs under CiA and mid-code matches it
-XCBP0 SBP OBP cap_cmim w=14.33u l=14.33u
-XCBP1 SBP OBP cap_cmim w=14.33u l=14.33u
-XCBP2 SBP OBP cap_cmim w=14.33u l=14.33u
-XCBP3 SBP OBP cap_cmim w=14.33u l=14.33u
-XCBP4 SBP OBP cap_cmim w=14.33u l=14.33u
-XCBP5 SBP OBP cap_cmim w=14.33u l=14.33u
-XCBP6 SBP OBP cap_cmim w=14.33u l=14.33u
-XCBP7 SBP OBP cap_cmim w=14.33u l=14.33u
-XCBP8 SBP OBP cap_cmim w=14.33u l=14.33u
-XCBP9 SBP OBP cap_cmim w=14.33u l=14.33u
-XCBP10 SBP OBP cap_cmim w=14.33u l=14.33u
-XCBP11 SBP OBP cap_cmim w=14.33u l=14.33u
-XCBP12 SBP OBP cap_cmim w=14.33u l=14.33u
-XCBP13 SBP OBP cap_cmim w=14.33u l=14.33u
-XCBP14 SBP OBP cap_cmim w=14.33u l=14.33u
-XCBP15 SBP OBP cap_cmim w=14.33u l=14.33u
-XCBN0 SBN OBN cap_cmim w=14.33u l=14.33u
-XCBN1 SBN OBN cap_cmim w=14.33u l=14.33u
-XCBN2 SBN OBN cap_cmim w=14.33u l=14.33u
-XCBN3 SBN OBN cap_cmim w=14.33u l=14.33u
-XCBN4 SBN OBN cap_cmim w=14.33u l=14.33u
-XCBN5 SBN OBN cap_cmim w=14.33u l=14.33u
-XCBN6 SBN OBN cap_cmim w=14.33u l=14.33u
-XCBN7 SBN OBN cap_cmim w=14.33u l=14.33u
-XCBN8 SBN OBN cap_cmim w=14.33u l=14.33u
-XCBN9 SBN OBN cap_cmim w=14.33u l=14.33u
-XCBN10 SBN OBN cap_cmim w=14.33u l=14.33u
-XCBN11 SBN OBN cap_cmim w=14.33u l=14.33u
-XCBN12 SBN OBN cap_cmim w=14.33u l=14.33u
-XCBN13 SBN OBN cap_cmim w=14.33u l=14.33u
-XCBN14 SBN OBN cap_cmim w=14.33u l=14.33u
-XCBN15 SBN OBN cap_cmim w=14.33u l=14.33u
+* CiB units are 2.38 fF smaller: 16 trim LSBs under CiA, and 3.5 fF more for the wiring that the
+* trim adds to the B side in the layout, so mid-code matches CiA on the extraction
+XCBP0 SBP OBP cap_cmim w=14.325u l=14.325u
+XCBP1 SBP OBP cap_cmim w=14.325u l=14.325u
+XCBP2 SBP OBP cap_cmim w=14.325u l=14.325u
+XCBP3 SBP OBP cap_cmim w=14.325u l=14.325u
+XCBP4 SBP OBP cap_cmim w=14.325u l=14.325u
+XCBP5 SBP OBP cap_cmim w=14.325u l=14.325u
+XCBP6 SBP OBP cap_cmim w=14.325u l=14.325u
+XCBP7 SBP OBP cap_cmim w=14.325u l=14.325u
+XCBP8 SBP OBP cap_cmim w=14.325u l=14.325u
+XCBP9 SBP OBP cap_cmim w=14.325u l=14.325u
+XCBP10 SBP OBP cap_cmim w=14.325u l=14.325u
+XCBP11 SBP OBP cap_cmim w=14.325u l=14.325u
+XCBP12 SBP OBP cap_cmim w=14.325u l=14.325u
+XCBP13 SBP OBP cap_cmim w=14.325u l=14.325u
+XCBP14 SBP OBP cap_cmim w=14.325u l=14.325u
+XCBP15 SBP OBP cap_cmim w=14.325u l=14.325u
+XCBN0 SBN OBN cap_cmim w=14.325u l=14.325u
+XCBN1 SBN OBN cap_cmim w=14.325u l=14.325u
+XCBN2 SBN OBN cap_cmim w=14.325u l=14.325u
+XCBN3 SBN OBN cap_cmim w=14.325u l=14.325u
+XCBN4 SBN OBN cap_cmim w=14.325u l=14.325u
+XCBN5 SBN OBN cap_cmim w=14.325u l=14.325u
+XCBN6 SBN OBN cap_cmim w=14.325u l=14.325u
+XCBN7 SBN OBN cap_cmim w=14.325u l=14.325u
+XCBN8 SBN OBN cap_cmim w=14.325u l=14.325u
+XCBN9 SBN OBN cap_cmim w=14.325u l=14.325u
+XCBN10 SBN OBN cap_cmim w=14.325u l=14.325u
+XCBN11 SBN OBN cap_cmim w=14.325u l=14.325u
+XCBN12 SBN OBN cap_cmim w=14.325u l=14.325u
+XCBN13 SBN OBN cap_cmim w=14.325u l=14.325u
+XCBN14 SBN OBN cap_cmim w=14.325u l=14.325u
+XCBN15 SBN OBN cap_cmim w=14.325u l=14.325u
 XTRP SBP OBP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDDA VSSA trim_array
 XTRN SBN OBN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDDA VSSA trim_array
 
