@@ -56,19 +56,20 @@ class Metal4:
         self.segments.append((x0, x1, y0, y1, net))
 
 
-_wired = {}
+_wired_devices = {}
 
 
-def mos(kind, width, fingers, tap=True):
+def mos(kind, width, fingers, tap=True, reach=2.5):
     """A kit MOS with its gate bus, source and drain buses on Metal2 and pin pads.
 
-    Pins are Metal2 pad centres from the lower left of the diffusion: S left, G left, D right,
-    and B on a ptap1 (NMOS) or an ntap1 in the widened well (PMOS).
+    Pins are Metal2 pad centres from the lower left of the diffusion: S left, reach um out, so
+    that its stub keeps away from the gate's; G left; D right; and B on a ptap1 (NMOS) or an
+    ntap1 in the widened well (PMOS).
     """
     name = f"{kind}_{width:g}_{fingers}"
-    if (name, tap) in _wired:
-        return _wired[(name, tap)]
-    cell = gdstk.Cell(name + ("_tap" if tap else "_bare"))
+    if (name, tap, reach) in _wired_devices:
+        return _wired_devices[(name, tap, reach)]
+    cell = gdstk.Cell(f"{name}_{'tap' if tap else 'bare'}_{round(reach * 100)}")
     device = kit.pcell(kind, name, w=f"{width:g}u", l="0.13u", ng=fingers)
     kit.place(cell, device, 0, 0)
     finger = width / fingers
@@ -91,9 +92,9 @@ def mos(kind, width, fingers, tap=True):
         kit.rect(cell, "Metal1", x - 0.15, y, x + 0.15, y + 0.30)
         kit.rect(cell, "Via1", x - 0.095, y + 0.055, x + 0.095, y + 0.245)
     sources, drains = stripes[0::2], stripes[1::2]
-    kit.rect(cell, "Metal2", -1.20, finger - 0.325, sources[-1] + 0.15, finger + 0.025)
+    kit.rect(cell, "Metal2", -reach - 0.15, finger - 0.325, sources[-1] + 0.15, finger + 0.025)
     kit.rect(cell, "Metal2", drains[0] - 0.15, -0.025, diffusion + 0.60, 0.325)
-    pins = {"S": (-1.05, finger - 0.15), "G": (-0.45, -0.33), "D": (diffusion + 0.45, 0.15)}
+    pins = {"S": (-reach, finger - 0.15), "G": (-0.45, -0.33), "D": (diffusion + 0.45, 0.15)}
     right = diffusion + 0.60
 
     if tap:
@@ -106,8 +107,8 @@ def mos(kind, width, fingers, tap=True):
             kit.rect(cell, "NWell", -0.31, min(-0.31, y0 - 0.24), x0 + 1.24, max(finger + 0.31, y0 + 1.24))
         pins["B"] = (x0 + 0.5, y0 + 0.5)
         right = x0 + 1.24
-    _wired[(name, tap)] = cell, pins, (-1.3, right + 0.1)
-    return _wired[(name, tap)]
+    _wired_devices[(name, tap, reach)] = cell, pins, (-reach - 0.25, right + 0.1)
+    return _wired_devices[(name, tap, reach)]
 
 
 def ptap():
@@ -125,7 +126,8 @@ def cap_array(top, x0, y0, columns, rows, slots=()):
     columns holds (top plate net, bottom plate net, unit side) of the inner columns. Each column
     leaves at the top on two Metal4 lines under the ring: its top plate through a Metal5 island,
     its bottom plate straight from the Metal5. slots are inner columns whose top ring cell holds
-    trim units instead of a dummy. Returns the exit lines (x, width, bottom y, net) and the top edge.
+    trim units instead of a dummy. Returns the exit lines (x, width, bottom y, net), the top edge,
+    the column centres by index, the top ring's centre and the top of the last inner row.
     """
     count = len(columns) + 2
 
@@ -187,6 +189,8 @@ def cap_array(top, x0, y0, columns, rows, slots=()):
         kit.via_array(top, "Via4", x + 6.9, ceiling - 3.0, x + PLATE - 0.05, ceiling + CONNECTOR - 0.5)
         kit.rect(top, "Metal4", x + 6.9, ceiling - 3.0, line + LINE / 2, ceiling + CONNECTOR - 0.5)
         exits.append((line, LINE, ceiling - 3.0, bottom_net))
+        if index < len(columns) - 1:
+            exits.append((x + PITCH_X / 2 - 0.6, 0.4, ceiling - 3.0, "VSSA"))
 
     top_edge = y0 + (rows + 2) * PITCH_Y + CONNECTOR
     return exits, top_edge, cx, cy(rows + 1), ceiling
@@ -274,7 +278,7 @@ def main():
             stack_x = x + TRIM_LEFT + TRIM_PITCH * stack_column[bit]
             kit.via_stack(top, stack_x, y_stack, "Metal4", "TopMetal1")
             width, fingers = switch_size[bit]
-            switch, pins, _ = mos("nmos", width, fingers, tap=False)
+            switch, pins, _ = mos("nmos", width, fingers, tap=False, reach=1.05)
             origin = stack_x - pins["D"][0]
             kit.place(top, switch, origin, y_switch)
             dy = y_switch + pins["D"][1]
@@ -311,18 +315,26 @@ def main():
         kit.rect(top, "Metal3", min(ground) - 0.25, y_ground - 0.25, max(ground) + 0.25, y_ground + 0.25)
 
     # channel tracks, bottom to top; summing-side nets far from output-side ones
-    order = ["TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "VSSA", "SBP", "SBN", "SAP", "SAN", "SUMP", "SUMN",
-             "TSP", "TSN", "VCMI", "P1E", "P2E", "AS", "AX", "BS", "BX", "P1", "P2", "D", "DB",
-             "ASB", "AXB", "BSB", "BXB", "P1B", "P2B", "D_N", "DB_N", "VDDA", "VREFP", "VREFN",
-             "INP", "INN", "BSP", "BSN", "OAP", "OAN", "OBP", "OBN", "OUTP", "OUTN"]
+    # Each P and N net sees the same neighbours, A the same as B, and the summing nodes, VCMI and
+    # the outputs sit between VSSA shields ("G"), so parasitics stay alike on both sides and both paths.
+    order = ["TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "VSSA",
+             "SAP", "SBP", "G", "SBN", "SAN", "G", "SUMP", "TSP", "G", "TSN", "SUMN", "G", "VCMI", "G",
+             "P1E", "P2E", "AS", "AX", "BS", "BX", "P1", "P2", "D", "DB",
+             "ASB", "AXB", "BSB", "BXB", "P1B", "P2B", "D_N", "DB_N", "VDDA",
+             "INP", "BSP", "VREFP", "VREFN", "BSN", "INN", "G",
+             "OAP", "OBP", "G", "OBN", "OAN", "G", "OUTP", "G", "OUTN", "G"]
+    shields = []
     track_y, track_w = {}, {}
     cursor = channel_bottom
     for net in order:
         width = POWER_TRACK if net in ("VSSA", "VDDA") else TRACK
-        track_y[net], track_w[net] = cursor + width / 2, width
+        if net == "G":
+            shields.append(cursor + width / 2)
+        else:
+            track_y[net], track_w[net] = cursor + width / 2, width
         cursor += width + 0.6
     channel_top = cursor
-    spans = {net: [] for net in order}
+    spans = {net: [] for net in track_y}
 
     # lines and stubs from below up to their tracks
     for x, width, y_from, net in up:
@@ -335,7 +347,8 @@ def main():
     # devices above the channel, left to right, each moved right until its stubs are clear
     y_row = channel_top + 3.0
     switch = bootstrap_switch.draw()
-    jog = {"VDDA": 0.6, "CLKB": 1.2, "CLK": 1.8, "VSSA": 2.4, "B": 3.0, "A": 3.6}
+    # pins leave on Metal3 to stubs 0.6 um apart, A and B kept apart by a supply
+    jog = {"A": 0.6, "VDDA": 1.2, "B": 1.8, "VSSA": 2.4, "CLK": 3.0, "CLKB": 3.6}
     devices = [
         ("boot", "INP BSP P1 P1B"), ("boot", "INN BSN P1 P1B"),
         ("pmos 24 8", "BSP D_N VREFP VDDA"), ("pmos 24 8", "BSN DB_N VREFP VDDA"),
@@ -390,15 +403,17 @@ def main():
             spans[net].append(px)
         cursor = x + extent[1] + 1.0
 
-    # tracks; the four summing-side plates share one length, as do the four output-side ones
-    for group in (["SAP", "SAN", "SBP", "SBN"], ["OAP", "OAN", "OBP", "OBN"]):
+    # tracks; the four summing-side plates share one length, as do the four output-side ones and each pair
+    groups = [["SAP", "SAN", "SBP", "SBN"], ["OAP", "OAN", "OBP", "OBN"], ["SUMP", "SUMN"], ["TSP", "TSN"],
+              ["OUTP", "OUTN"], ["BSP", "BSN"], ["INP", "INN"], ["VREFP", "VREFN"]]
+    for group in groups:
         left = min(min(spans[net]) for net in group)
         right = max(max(spans[net]) for net in group)
         for net in group:
             spans[net] += [left, right]
     ports = ("INP INN VREFP VREFN VCMI SUMP SUMN OUTP OUTN P1 P1B P1E P2 P2B P2E D D_N DB DB_N "
              "AS ASB AX AXB BS BSB BX BXB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDDA VSSA").split()
-    for net in order:
+    for net in track_y:
         if not spans[net]:
             # P2 and P2B are ports that nothing inside uses: a labelled piece of track
             spans[net] = [0.0, 2.0]
@@ -407,6 +422,19 @@ def main():
         kit.rect(top, "Metal3", left, y - width / 2, right, y + width / 2)
         if net in ports:
             kit.label(top, net, "Metal3", left + 0.3, y)
+
+    # shield tracks across the whole channel, tied to VSSA at both ends
+    left = min(min(xs) for xs in spans.values()) - 2.0
+    right = max(max(xs) for xs in spans.values()) + 2.0
+    for y in shields:
+        kit.rect(top, "Metal3", left, y - TRACK / 2, right, y + TRACK / 2)
+    for x in (left + 0.5, right - 0.5):
+        bottom = track_y["VSSA"]
+        metal4.add(x - 0.5, x + 0.5, bottom - 0.5, shields[-1] + 0.5, "VSSA")
+        kit.rect(top, "Metal4", x - 0.5, bottom - 0.5, x + 0.5, shields[-1] + 0.5)
+        for y in [bottom] + shields:
+            kit.via_array(top, "Via3", x - 0.5, y - TRACK / 2, x + 0.5, y + TRACK / 2, margin=0.03)
+    kit.rect(top, "Metal3", left, bottom - POWER_TRACK / 2, right, bottom + POWER_TRACK / 2)
 
     kit.write(top, kit.BUILD / "stage1_network.gds")
     box = top.bounding_box()
