@@ -120,4 +120,5 @@ XSBN2 SBN BX SUMP VSSA sg13_lv_nmos w=20u l=0.13u ng=10 as=2.55p ad=2.55p ps=30u
 XOBP2 OUTN OBP BX BXB VDDA VSSA bootstrap_switch
 XOBN2 OUTP OBN BX BXB VDDA VSSA bootstrap_switch
 
+* no estimated wire loads: the network is drawn, and its extraction carries them
 .ends stage1_network

@@ -1,5 +1,6 @@
 * trim_array: 5-bit binary capacitors beside CiB, switched on its summing-side plate
 .subckt trim_array TOP BOT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDDA VSSA
+* units of 1.145 um, the smallest square that rule MIM.f allows (1.3 um2)
 
 * bit 0: 1 unit of 2.15 fF
 XS0 TOP TRIM0 N0 VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
