@@ -28,9 +28,12 @@ build/layout/%.gds: layout/%.py layout/kit.py layout/bootstrap_switch.py
 
 # Magic's netlist of each drawn block, its parallel fingers merged back into one device each,
 # which the whole circuit and the block benches of signoff/savquad.toml simulate
-extract: $(DRAWN:%=build/extracted/%.merged.spice)
+# ota_core is the OTA with its regulator sense pins open, drawn by the same script
+build/layout/ota_core.gds: build/layout/ota.gds
+
+extract: $(DRAWN:%=build/extracted/%.merged.spice) build/extracted/ota_core.merged.spice
 build/extracted/%.merged.spice: build/layout/%.gds $(wildcard spice/*.spice) scripts/merge_fingers.py | sequencer
-	signoff extract signoff/$*.toml $*
+	signoff extract signoff/$(if $(filter ota_core,$*),ota,$*).toml $*
 	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
 
 # tests of the measuring code, the model and the logic
