@@ -246,3 +246,39 @@ Whole-circuit run in segments
    0.4 ns step, and every corner ran through. Over the full record at tt the segmented run gave
    -9.4125 dBFS and agree_db 0.2957, 0.010 dB from a tighter run in one piece (reltol=1e-4 with the
    shunt above, 680 time points a cycle: -9.4223 dBFS, agree_db 0.3055).
+
+Comparator offset from its own drain wiring
+   The first drawn comparator decided the bench's 1 mV input wrongly at tt. The wiring around the
+   input pair's crossings put 0.135 fF more on DRAINP than on DRAINN, a built-in offset of 1.6 mV.
+   The two input nets now cross below the tail, away from the drains, the second strip's gate
+   contacts moved off the drain lines, and OUTP and OUTN take mirrored paths. The extraction left
+   0.019 fF between the drain nodes and an offset of 0.012 mV.
+
+Trim bit read 27% off its weight on the first drawn network
+   On the first extraction bit 0 read 3.10 fF against a 2.43 fF unit, and mid-code 0.24% off CiA.
+   Bit 0 coupled to the next bit's TopMetal1 strip and to CiB's bottom-plate exit line. VSSA
+   shields between the bits and exit lines moved clear of the trim brought the worst bit to
+   2.3% and mid-code to 0.085%. The wiring still adds to the B side, so CiB's units are 3.5 fF
+   smaller in all than 16 LSBs below CiA, which puts the schematic's mid-code at -0.073%.
+
+Settling tail from unequal loads on the drawn network
+   The second extraction of stage1_network settled in 11.06 ns at tt, against 6.91 ns on its
+   schematic. Its channel put up to 20% more wiring load on one side of a differential pair of
+   tracks than on the other, and the difference left a 0.3 mV tail. The P and N tracks are now
+   mirrored with the same neighbours, with VSSA shields around the summing nodes, VCMI and the
+   outputs, and the extraction settles in 7.97 ns at tt.
+
+No AC operating point for ota_loop with the OTAs extracted
+   With the OTAs extracted, Newton's iteration, gmin stepping and source stepping all failed on the
+   AC operating point of ota_loop, and ngspice's default pseudo-transient (10 us in 100 ns steps)
+   stopped on 'timestep too small'. The CMC holds (1 Gohm) and the 1 Tohm shunts make the DC problem
+   stiff, and the extracted junctions move its leakage by picoamps. A pseudo-transient of 5 ms in
+   1 us steps alone reaches the equilibrium. On the schematic it gave the same CMC voltages as
+   Newton's iteration within 0.01 mV and the same seven phase margins within 0.01 degree at tt.
+   ngspice's reset restores the default, so the bench sets it again before each AC run.
+
+Whole circuit with Magic's extraction
+   Magic writes one device per finger. In a 64-cycle run at tt with the first drawn core, the
+   per-finger netlist took 11.44 min against 5.34 min for the same extraction with the fingers
+   merged back, side by side, at the same time points and iterations. The project's own extraction
+   (``scripts/merge_fingers.py``) merges the fingers of each device, and the whole circuit runs on it.
