@@ -280,5 +280,7 @@ No AC operating point for ota_loop with the OTAs extracted
 Whole circuit with Magic's extraction
    Magic writes one device per finger. In a 64-cycle run at tt with the first drawn core, the
    per-finger netlist took 11.44 min against 5.34 min for the same extraction with the fingers
-   merged back, side by side, at the same time points and iterations. The project's own extraction
-   (``scripts/merge_fingers.py``) merges the fingers of each device, and the whole circuit runs on it.
+   merged back, side by side, at 199 and 198 time points a cycle and 4.53 iterations a point. The
+   two runs made the same decisions up to cycle 59 and parted at cycle 60. The project's own
+   extraction (``scripts/merge_fingers.py``) merges the fingers of each device, and the whole
+   circuit runs on it.
