@@ -7,7 +7,7 @@ SIGNOFF_CONFIGS := $(filter-out signoff/corners.toml signoff/savquad.limits.toml
 
 DRAWN := ota comparator stage1_network
 
-.PHONY: all gmid sequencer layout extract test unit logic modulator crossings signoff lock clean
+.PHONY: all gmid sequencer layout extract layout_png test unit logic modulator crossings signoff lock clean
 
 all: gmid sequencer layout extract
 
@@ -35,6 +35,11 @@ extract: $(DRAWN:%=build/extracted/%.merged.spice) build/extracted/ota_core.merg
 build/extracted/%.merged.spice: build/layout/%.gds $(wildcard spice/*.spice) scripts/merge_fingers.py | sequencer
 	signoff extract signoff/$(if $(filter ota_core,$*),ota,$*).toml $*
 	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
+
+# small pictures of the drawn blocks for the README
+layout_png: layout
+	for cell in $(DRAWN); do klayout -zz -r tools/layout_png.py -rd gds=build/layout/$$cell.gds \
+		-rd png=doc/layout_$$cell.png -rd size=600; done
 
 # tests of the measuring code, the model and the logic
 test: unit logic

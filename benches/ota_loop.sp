@@ -203,16 +203,17 @@ let error3 = abs(ocm3 - vcm_clocked_v)
 let ocm_error_mv = 1000*max(error1, max(error2, error3))
 print ocm_error_mv
 
-* The AC runs take their operating point from a pseudo-transient of 5 ms in 1 us steps alone.
+* The AC runs take their operating point from a pseudo-transient of 1 ms in 50 ns steps alone.
 * Newton's iteration with gmin and source stepping found it on the schematic but not with the
-* OTAs extracted. On the schematic the two ways agree within 0.01 mV on every CMC node and within
-* 0.03 mV on stage 1's outputs. A reset restores the default, so it is set after each one.
+* OTAs extracted. On the schematic the two ways agree within 0.02 mV on every CMC node and
+* output. Steps of 1 us left the differential modes up to 115 mV off at ss_hot. A reset restores
+* the default, so it is set after each one.
 * voltage injection, with the forward half of the common-mode loop
 alterparam clocks=0
 alterparam vinj=1
 alterparam cmcinj=1
 reset
-optran 0 0 0 1u 5m 0
+optran 0 0 0 50n 1m 0
 ac dec 40 100k 10g
 set vplot = $curplot
 
@@ -222,7 +223,7 @@ alterparam cmcinj=0
 alterparam iinj=1
 alterparam cmoinj=1
 reset
-optran 0 0 0 1u 5m 0
+optran 0 0 0 50n 1m 0
 ac dec 40 100k 10g
 set iplot = $curplot
 
@@ -231,13 +232,13 @@ alterparam iinj=0
 alterparam cmoinj=0
 alterparam reginj=1
 reset
-optran 0 0 0 1u 5m 0
+optran 0 0 0 50n 1m 0
 ac dec 40 100k 10g
 set rvplot = $curplot
 alterparam reginj=0
 alterparam regcur=1
 reset
-optran 0 0 0 1u 5m 0
+optran 0 0 0 50n 1m 0
 ac dec 40 100k 10g
 set riplot = $curplot
 setplot $iplot

@@ -272,10 +272,11 @@ No AC operating point for ota_loop with the OTAs extracted
    With the OTAs extracted, Newton's iteration, gmin stepping and source stepping all failed on the
    AC operating point of ota_loop, and ngspice's default pseudo-transient (10 us in 100 ns steps)
    stopped on 'timestep too small'. The CMC holds (1 Gohm) and the 1 Tohm shunts make the DC problem
-   stiff, and the extracted junctions move its leakage by picoamps. A pseudo-transient of 5 ms in
-   1 us steps alone reaches the equilibrium. On the schematic it gave the same CMC voltages as
-   Newton's iteration within 0.01 mV and the same seven phase margins within 0.01 degree at tt.
-   ngspice's reset restores the default, so the bench sets it again before each AC run.
+   stiff, and the extracted junctions move its leakage by picoamps. A pseudo-transient of 1 ms in
+   50 ns steps alone reaches the equilibrium. On the schematic at tt it gave the same CMC voltages
+   and outputs as Newton's iteration within 0.02 mV. Steps of 1 us were not enough: at ss_hot they
+   left stage 1's outputs 115 mV apart and the loop dead at the operating point. ngspice's reset
+   restores the default, so the bench sets it again before each AC run.
 
 Whole circuit with Magic's extraction
    Magic writes one device per finger. In a 64-cycle run at tt with the first drawn core, the

@@ -1,11 +1,11 @@
 # Renders a drawn block's GDS to a small PNG with the kit's layer colours.
-# Run as: klayout -zz -r tools/layout_png.py -rd gds=build/layout/ota.gds -rd png=doc/layout_ota.png
+# Run as: klayout -zz -r tools/layout_png.py -rd gds=build/layout/ota.gds -rd png=doc/layout_ota.png -rd size=600
 import os
 
 import pya
 
 kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
-width = int(globals().get("width", "800"))
+longest = int(globals().get("size", "600"))
 
 view = pya.LayoutView()
 view.load_layout(gds, True)  # noqa: F821 (set with -rd)
@@ -16,6 +16,7 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 box = view.active_cellview().layout().top_cell().dbbox()
-height = max(200, int(width * box.height() / max(box.width(), 1e-9)))
+scale = longest / max(box.width(), box.height())
+width, height = max(100, int(box.width() * scale)), max(100, int(box.height() * scale))
 view.save_image(png, width, height)  # noqa: F821
 print(f"{png}: {width} x {height} px")  # noqa: F821

@@ -135,6 +135,38 @@ slow because the circuit holds about 1,030 MOS, a third of them in the 32 bootst
 half of the rest in the clock generator and the sequencer, and every one of them is evaluated at
 every Newton iteration.
 
+## Layout
+
+The OTA, the first integrator's network and the comparator are drawn, each by one short gdstk
+script in layout/ that places the kit's PCells (drawn one at a time by KLayout, layout/kit.py)
+and wires them by hand. The bootstrapped switch is a subcell of its own (layout/bootstrap_switch.py,
+25.2 x 32.1 um) that the OTA holds four times and the network ten times. Each drawn block has a
+configuration of kind analog that runs the kit's KLayout DRC deck, LVS in netgen, a capacitance-only
+extraction by Magic and one row on that extraction: signoff/ota.toml (ota_gain),
+signoff/stage1_network.toml (settling) and signoff/comparator.toml (comparator_delay, with the
+planted layout fault). `make layout` writes the GDS into build/layout, and `make layout_png`
+remakes the pictures below.
+
+| Block | Size (um) | Area (um2) | Schematic MOS (fingers) | Magic's extraction | Merged | Matching |
+|---|---|---|---|---|---|---|
+| ota | 140.6 x 82.4 | 11,585 | 69 (472) | 472 MOS, 378 wiring capacitors | 65 MOS | one half drawn and mirrored about the axis; input pair as one 30-finger device in the pattern A BB AA ... BB AA B, in its own well on TAIL; each side's VBN and CMC sinks share one centroid |
+| stage1_network | 480.7 x 284.7 | 136,854 | 136 (276) | 276 MOS, 767 wiring capacitors | 136 MOS | CiA and CiB as eight columns of eight units (A_P A_N B_P B_N B_N B_P A_N A_P) in a ring of dummies, the trim units in the ring cells of CiB's columns; Cs1 as a P N N P array with dummies; P and N tracks mirrored and shielded |
+| comparator | 10.3 x 22.8 | 234 | 23 (34), with four kit cells | 34 MOS, 87 wiring capacitors | 23 MOS | input pair as a cross-quad of two 2-finger strips; latch, reset switches, buffers and set-reset outputs mirrored |
+
+![OTA](doc/layout_ota.png) ![First integrator's network](doc/layout_stage1_network.png) ![Comparator](doc/layout_comparator.png)
+
+### The extraction that the whole circuit simulates
+
+Magic writes one device per finger, so an extracted core would nearly double the whole-circuit
+run. `make extract` takes Magic's netlist of each drawn block (`signoff extract`) and merges the
+fingers of each device back into one device with ng, summing widths and the junction areas and
+perimeters of each side (scripts/merge_fingers.py). Every wiring capacitor is kept. signoff/savquad.toml
+names these netlists with `extracted`, and signoff matches each against its schematic and compares
+its capacitance with Magic's before any bench uses it. The analog configurations simulate Magic's
+own netlist, one device per finger.
+
+FINGER_TABLE
+
 ## What is open
 
 `signoff/pending` lists every row, cell and fault that fails or is not built, each with its reason;
