@@ -165,7 +165,22 @@ names these netlists with `extracted`, and signoff matches each against its sche
 its capacitance with Magic's before any bench uses it. The analog configurations simulate Magic's
 own netlist, one device per finger.
 
-FINGER_TABLE
+The two netlists were compared at tt with `signoff sim signoff/savquad.toml BENCH --corner tt`,
+once with `extracted` (merged) and once without it (Magic's per-finger netlist):
+
+| Figure at tt | Merged | Per finger |
+|---|---|---|
+| ota_ac.dc_gain_db | 66.966 | 66.962 |
+| ota_ac.ugf_mhz | 332.4 | 325.7 |
+| ota_ac.phase_ugf_deg | -106.66 | -109.45 |
+| comparator.t_decide_ns | 0.491 | 0.509 |
+| comparator.kickback_mv | 3.35 | 3.93 |
+| 64 cycles of the whole circuit (first drawn core, run side by side) | 5.34 min, 198 points a cycle, 4.53 iterations a point | 11.44 min, 199 points a cycle, 4.53 iterations a point |
+
+The merged OTA crosses 2% higher with 2.8 degrees less lag, and the merged comparator decides 3.5%
+faster. Gain, the decisions of the 64-cycle runs up to cycle 59 and the power (2.228 against
+2.230 mW) agree. The ota_ac figures of the merged netlist come from the OTA as first drawn, whose
+devices and wiring the final script kept; the others are on the committed layouts.
 
 ## What is open
 
@@ -187,8 +202,7 @@ CI prints it. In short:
   Crossings, Results). Settling misses there too (10.47 ns at ss, -40 C, 1.32 V); every other row
   holds. The OTA's output common mode at ff, 85 C, 1.08 V and the trim bits at two crossings,
   missed in the first such run, are mended and kept as rows in CI.
-- No layout yet (stage 1 network, OTA, comparator), no model bench reading block parameters, no
-  trim search, no I/Q down-converter and no flow.
+- No model bench reading block parameters, no trim search, no I/Q down-converter and no flow.
 
 ## Use
 
@@ -204,8 +218,9 @@ On a fresh machine, from the project's root:
 | tests (model, measurement code, logic) | `python3 -m pip install -r requirements.txt && make test` |
 | everything CI runs | `bash .ci/run` |
 
-`make all` builds the gm/ID tables (build/gmid) and the sequencer's kit-cell netlist
-(build/sequencer). One bench at one corner: `signoff sim signoff/savquad.toml BENCH --corner tt`.
+`make all` builds the gm/ID tables (build/gmid), the sequencer's kit-cell netlist
+(build/sequencer), the drawn blocks' GDS (build/layout) and their merged extractions
+(build/extracted). One bench at one corner: `signoff sim signoff/savquad.toml BENCH --corner tt`.
 `make crossings` runs the block benches at the crossings beyond CI's corners (about 50 minutes with four whole-circuit runs side by side),
 outside CI.
 
@@ -217,7 +232,9 @@ outside CI.
 | rtl/ | the sequencer in SystemVerilog |
 | benches/ | ngspice decks and command benches |
 | model/ | the loop's difference equations and the measurement code |
-| tools/ | gm/ID sweep, image-phase study, spectrum plot |
-| signoff/ | the configuration, the locked corners and limits, and the pending list |
+| layout/ | one gdstk script per drawn block, the bootstrapped switch's subcell and the kit's PCells through KLayout |
+| scripts/ | sequencer synthesis and netlist, finger merging of the extracted netlists |
+| tools/ | gm/ID sweep, image-phase study, spectrum plot, layout pictures |
+| signoff/ | the models configuration, one analog configuration per drawn block, the locked corners and limits, and the pending list |
 | tests/ | unit tests, logic benches, planted faults |
-| doc/ | design review, design failures, crossings, recorded attempts, spectrum plot |
+| doc/ | design review, design failures, crossings, recorded attempts, spectrum plot, layout pictures |
