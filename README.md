@@ -179,8 +179,8 @@ once with `extracted` (merged) and once without it (Magic's per-finger netlist):
 
 The merged OTA crosses 2% higher with 2.8 degrees less lag, and the merged comparator decides 3.5%
 faster. Gain, the decisions of the 64-cycle runs up to cycle 59 and the power (2.228 against
-2.230 mW) agree. The ota_ac figures of the merged netlist come from the OTA as first drawn, whose
-devices and wiring the final script kept; the others are on the committed layouts.
+2.230 mW) agree. The merged figures come from a run on another tree whose extracted OTA and
+comparator are identical, line for line, to the committed ones.
 
 ## What is open
 
