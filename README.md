@@ -22,7 +22,56 @@ binary trim on stage 1's capacitor B matches it to A.
 
 ## Results
 
-Every figure below is from schematic simulations with estimated wire loads; nothing is drawn yet.
+### On the drawn core
+
+These figures come from one CI run (`bash .ci/run`, clean clone of commit a963b8f, empty HOME,
+79 minutes in all) with the OTA, its core view, the comparator and the first integrator's network
+simulated on their merged extractions and every other block on its schematic. signoff labels the
+rows "schematic" in its table, though its netlist folder holds the drawn blocks as extracted.
+
+| Row | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| function_tt, function (dBFS) | -9.351 | -9.250 | -9.173 | -9.442 | -10.12 to -8.12 |
+| model_agreement (dB) | 0.235 | 0.133 | 0.057 | 0.325 | <= 0.5 |
+| power (mW) | 2.240 | | | | <= 2.5 at tt |
+| ota_gain (dB) | 66.97 | 62.54 | 63.59 | 69.96 | >= 55 |
+| comparator_delay (ns) | 0.491 | 0.797 | 1.031 | 0.331 | <= 1.5 |
+| loop_phase_margin (deg) | 85.0 | 87.5 | 89.1 | 83.3 | >= 60 |
+| cmfb_phase_margin (deg) | 95.9 | 96.6 | 96.6 | 96.1 | >= 45 |
+| loop_phase_margin_p1, own (deg) | 66.9 | 67.7 | 68.0 | 64.6 | >= 60 |
+| loop_phase_margin_stage2, own (deg) | 72.9 | 74.0 | 74.5 | 71.3 | >= 60 |
+| regulator_phase_margin, own (deg) | 57.0 | 58.8 | 55.4 | 53.9 | >= 45 |
+| regulator_phase_margin_stage2, own (deg) | 59.7 | 61.5 | 57.6 | 56.5 | >= 45 |
+| cmfb_phase_margin_stage2, own (deg) | 89.9 | 89.7 | 88.7 | 90.5 | >= 45 |
+| startup (cycles) | 48 | 50 | 53 | 45 | <= 64 |
+| ota_cm_error, own (mV) | 4.29 | 2.84 | 0.10 | 5.10 | <= 20 |
+| ota_cm_error_ff_hot, own (mV), ff at 85 C, 1.08 V | | | | 7.28 | <= 20 |
+| trim_bit_ratio crossings, own (%) | | | 2.17 (-40 C, 1.32 V) | 2.67 (85 C, 1.08 V) | <= 5 |
+| sign rows, own | 0.998, 0.999, 0.991, 0.999, 1 | | | | 0.9 to 1.1 |
+
+Whole circuit in that run, four corners side by side with the other benches:
+
+| Corner | Minutes | Points per cycle | Iterations per point | Segments run again |
+|---|---|---|---|---|
+| tt | 68.4 | 205.7 | 4.84 | 0 |
+| ss_hot | 77.2 | 198.9 | 5.01 | 2 |
+| ss_cold | 77.8 | 214.3 | 5.17 | 1 |
+| ff_cold | 69.7 | 223.4 | 4.57 | 0 |
+
+Every corner takes more than the 30 minutes aimed at (77.8 at the slowest), within the bench's
+bound of 114. In that run the settle bench did not finish within signoff's 30 minutes at any
+corner, with the whole circuit beside it, so settling has no figure on the drawn core from CI.
+The drawn network's own hand run gave 7.97 ns at tt (6.91 on its schematic). The comparator's
+offset, ota_psrr and the trim's mismatch rows ran over their 20 samples and passed. The planted
+faults were caught: the cascode-bias slip in the bias mirror fails ota_gain, the polarity slip
+fails logic_bench, and the comparator's missing latch via fails its LVS. In the same run
+signoff/ota.toml and signoff/stage1_network.toml failed: an analog configuration judges a row
+only when every block of its bench is drawn, and ota_ac holds the bias mirror, settle every block.
+Both rows are now on the pending list with that reason; no CI run has been made since.
+
+### On the schematic (earlier runs)
+
+Every figure in this part is from schematic simulations with estimated wire loads, before the core was drawn.
 Unless a row says otherwise, the figures come from one whole `signoff run signoff/savquad.toml`
 made by CI's script (`bash .ci/run`) on a clean clone of commit ebafded. The whole-circuit rows
 come from hand runs of the modulator bench described under "Whole circuit". Two changes came after
