@@ -5,7 +5,7 @@ MODULATOR_MINUTES := 72
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out signoff/corners.toml signoff/savquad.limits.toml,$(CONFIGS))
 
-DRAWN := ota comparator stage1_network
+DRAWN := ota comparator stage1_network bias_mirror
 
 .PHONY: all gmid sequencer layout extract layout_png test unit logic modulator crossings signoff lock clean
 
@@ -31,9 +31,12 @@ build/layout/%.gds: layout/%.py layout/kit.py layout/bootstrap_switch.py
 # ota_core is the OTA with its regulator sense pins open, drawn by the same script
 build/layout/ota_core.gds: build/layout/ota.gds
 
+# ota_core and bias_mirror are extracted through the OTA's configuration, which holds both
+config_of = $(if $(filter ota_core bias_mirror,$1),ota,$1)
+
 extract: $(DRAWN:%=build/extracted/%.merged.spice) build/extracted/ota_core.merged.spice
 build/extracted/%.merged.spice: build/layout/%.gds $(wildcard spice/*.spice) scripts/merge_fingers.py | sequencer
-	signoff extract signoff/$(if $(filter ota_core,$*),ota,$*).toml $*
+	signoff extract signoff/$(call config_of,$*).toml $*
 	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
 
 # small pictures of the drawn blocks for the README
