@@ -215,44 +215,45 @@ def draw_stage():
     box(cell, "Metal2", qg - TRACK / 2 - 0.05, Y_QG - TRACK / 2, -2.3 + TRACK / 2, Y_QG + TRACK / 2)
 
     # replica of the OTA's sink with its regulated cascode (XQ1G, XQ1K, XQ1N), beside the sink row
-    gain = Mos(cell, "nmos", 4.5, 0.5, 1, -8.6, Y_SINK)
-    sink = Mos(cell, "nmos", 2.55, 1, 1, -6.6, Y_SINK)
-    cascode_n = Mos(cell, "nmos", 2.7, 0.5, 1, -4.0, Y_SINK)
-    for x in (gain.strips[1], sink.strips[0]):
+    replica_gain = Mos(cell, "nmos", 4.5, 0.5, 1, -8.6, Y_SINK)
+    replica_sink = Mos(cell, "nmos", 2.55, 1, 1, -6.6, Y_SINK)
+    replica_cascode = Mos(cell, "nmos", 2.7, 0.5, 1, -4.0, Y_SINK)
+    for x in (replica_gain.strips[1], replica_sink.strips[0]):
         riser(cell, x, Y_TIE + 0.5, Y_SINK + 0.2)
 
     # QX1: bridge under the sink and cascode, to the gain device's gate below it
-    for x in (sink.strips[1], cascode_n.strips[0]):
+    for x in (replica_sink.strips[1], replica_cascode.strips[0]):
         riser(cell, x, -0.7, Y_SINK + 0.2)
-    box(cell, "Metal1", sink.strips[1] - 0.1, -0.75, cascode_n.strips[0] + 0.1, -0.5)
-    gx = sum(gain.gates[0]) / 2
-    box(cell, "GatPoly", gain.gates[0][0], -0.55, gain.gates[0][1], -0.18)
+    box(cell, "Metal1", replica_sink.strips[1] - 0.1, -0.75, replica_cascode.strips[0] + 0.1, -0.5)
+    gx = sum(replica_gain.gates[0]) / 2
+    box(cell, "GatPoly", replica_gain.gates[0][0], -0.55, replica_gain.gates[0][1], -0.18)
     box(cell, "GatPoly", gx - 0.15, -0.7, gx + 0.15, -0.4)
     contact(cell, gx, -0.55)
     via1(cell, gx, -0.55)
-    via1(cell, sink.strips[1] + 0.6, -0.6)
-    box(cell, "Metal2", gx - 0.15, -0.75, sink.strips[1] + 0.75, -0.4)
+    via1(cell, replica_sink.strips[1] + 0.6, -0.6)
+    box(cell, "Metal2", gx - 0.15, -0.75, replica_sink.strips[1] + 0.75, -0.4)
 
     # QG1: the cascode's gate below, the gain device's drain above, up to XQ1L on Metal3
-    cx = sum(cascode_n.gates[0]) / 2
-    box(cell, "GatPoly", cascode_n.gates[0][0], -0.55, cascode_n.gates[0][1], -0.18)
+    cx = sum(replica_cascode.gates[0]) / 2
+    box(cell, "GatPoly", replica_cascode.gates[0][0], -0.55, replica_cascode.gates[0][1], -0.18)
     box(cell, "GatPoly", cx - 0.15, -0.7, cx + 0.15, -0.4)
     contact(cell, cx, -0.55)
     via1(cell, cx, -0.55)
     box(cell, "Metal2", cx - 0.15, -0.7, -2.3, -0.4)
     stack(cell, -2.3, -0.55, "Metal2", "Metal3")
-    riser(cell, gain.strips[0], gain.y1 - 0.2, 5.5)
-    stack(cell, gain.strips[0], 5.5, "Metal1", "Metal3")
-    box(cell, "Metal3", gain.strips[0], 5.3, -2.1, 5.7)
+    riser(cell, replica_gain.strips[0], replica_gain.y1 - 0.2, 5.5)
+    stack(cell, replica_gain.strips[0], 5.5, "Metal1", "Metal3")
+    box(cell, "Metal3", replica_gain.strips[0], 5.3, -2.1, 5.7)
     box(cell, "Metal3", -2.5, -0.55, -2.1, Y_QG)
     stack(cell, -2.3, Y_QG, "Metal2", "Metal3")
 
     # VBN1: the cascode's drain to the sink's gate above them, up to XQ1C on Metal3
-    sx = sum(sink.gates[0]) / 2
-    box(cell, "GatPoly", sink.gates[0][0], sink.y1 + 0.18, sink.gates[0][1], sink.y1 + 0.4)
-    box(cell, "GatPoly", sx - 0.15, sink.y1 + 0.4, sx + 0.15, sink.y1 + 0.7)
-    contact(cell, sx, sink.y1 + 0.55)
-    riser(cell, cascode_n.strips[1], cascode_n.y1 - 0.2, 3.25)
+    sx = sum(replica_sink.gates[0]) / 2
+    g0, g1 = replica_sink.gates[0]
+    box(cell, "GatPoly", g0, replica_sink.y1 + 0.18, g1, replica_sink.y1 + 0.4)
+    box(cell, "GatPoly", sx - 0.15, replica_sink.y1 + 0.4, sx + 0.15, replica_sink.y1 + 0.7)
+    contact(cell, sx, replica_sink.y1 + 0.55)
+    riser(cell, replica_cascode.strips[1], replica_cascode.y1 - 0.2, 3.25)
     box(cell, "Metal1", sx - 0.13, 2.95, -1.4, 3.25)
     stack(cell, -1.6, 3.1, "Metal1", "Metal3")
     box(cell, "Metal3", -1.8, 3.1, -1.4, Y_VBN)
@@ -386,39 +387,39 @@ def draw():
         ends["VBPC" + suffix].append(link_x)
 
     # VCMI group: XMA on the VDDA tie row, XMB in its own well on VCA beside it
-    big = Mos(top, "pmos", 160, 1, 16, AXIS - 11.19, Y_PTOP - 10.0)
-    for x in big.strips[0::2]:
-        riser(top, x, big.y1 - 0.2, Y_NTAP + 0.5)
-    vca_y = big.bus("bottom", big.x0 - 0.3, big.x1 + 0.3, contacts=big.strips[0::2])
-    for x in big.strips[0::2]:
+    vca_diode = Mos(top, "pmos", 160, 1, 16, AXIS - 11.19, Y_PTOP - 10.0)
+    for x in vca_diode.strips[0::2]:
+        riser(top, x, vca_diode.y1 - 0.2, Y_NTAP + 0.5)
+    vca_y = vca_diode.bus("bottom", vca_diode.x0 - 0.3, vca_diode.x1 + 0.3, contacts=vca_diode.strips[0::2])
+    for x in vca_diode.strips[0::2]:
         box(top, "Via1", x - 0.095, vca_y - 0.095, x + 0.095, vca_y + 0.095)
-    for x in big.strips[1::2]:
-        drop(top, x, big.y0 + 0.2, 21.9)
-    box(top, "Metal2", big.x0, 21.75, big.x1, vca_y + 0.15)
+    for x in vca_diode.strips[1::2]:
+        drop(top, x, vca_diode.y0 + 0.2, 21.9)
+    box(top, "Metal2", vca_diode.x0, 21.75, vca_diode.x1, vca_y + 0.15)
 
-    stack_x = big.x1 + 3.0
-    follower = Mos(top, "pmos", 26.8, 0.26, 4, stack_x, 21.0)
-    vcmi_y = follower.bus("bottom", stack_x - 0.15, follower.x1 + 0.15, contacts=follower.strips[0::2])
-    for x in follower.strips[0::2]:
+    diode_x = vca_diode.x1 + 3.0
+    vcmi_diode = Mos(top, "pmos", 26.8, 0.26, 4, diode_x, 21.0)
+    vcmi_y = vcmi_diode.bus("bottom", diode_x - 0.15, vcmi_diode.x1 + 0.15, contacts=vcmi_diode.strips[0::2])
+    for x in vcmi_diode.strips[0::2]:
         box(top, "Via1", x - 0.095, vcmi_y - 0.095, x + 0.095, vcmi_y + 0.095)
-        riser(top, x, follower.y1 - 0.2, follower.y1 + 1.3)
-    for x in follower.strips[1::2]:
-        drop(top, x, follower.y0 + 0.2, 19.95)
-    box(top, "Metal2", stack_x - 0.1, 19.8, follower.x1 + 0.1, vcmi_y + 0.15)
-    well_tie = kit.pcell("ntap1", "ntap1_vca", w=f"{round(follower.x1 - stack_x, 2)}u", l="1u")
-    kit.place(top, well_tie, stack_x, follower.y1 + 0.9)
-    box(top, "Metal1", stack_x + 0.05, follower.y1 + 0.9, follower.x1 - 0.05, follower.y1 + 1.3)
-    box(top, "NWell", stack_x - 0.4, 20.6, follower.x1 + 0.45, follower.y1 + 2.4)
+        riser(top, x, vcmi_diode.y1 - 0.2, vcmi_diode.y1 + 1.3)
+    for x in vcmi_diode.strips[1::2]:
+        drop(top, x, vcmi_diode.y0 + 0.2, 19.95)
+    box(top, "Metal2", diode_x - 0.1, 19.8, vcmi_diode.x1 + 0.1, vcmi_y + 0.15)
+    well_tie = kit.pcell("ntap1", "ntap1_vca", w=f"{round(vcmi_diode.x1 - diode_x, 2)}u", l="1u")
+    kit.place(top, well_tie, diode_x, vcmi_diode.y1 + 0.9)
+    box(top, "Metal1", diode_x + 0.05, vcmi_diode.y1 + 0.9, vcmi_diode.x1 - 0.05, vcmi_diode.y1 + 1.3)
+    box(top, "NWell", diode_x - 0.4, 20.6, vcmi_diode.x1 + 0.45, vcmi_diode.y1 + 2.4)
 
     # VCA from XMB's well tie over XMA to its drain bar
-    vca_x = big.x1 - 0.6
-    stack(top, follower.strips[2], follower.y1 + 1.1, "Metal1", "Metal3")
-    box(top, "Metal3", vca_x - 0.2, follower.y1 + 0.9, follower.strips[2], follower.y1 + 1.3)
-    box(top, "Metal3", vca_x - 0.2, 22.0, vca_x + 0.2, follower.y1 + 1.3)
+    vca_x = vca_diode.x1 - 0.6
+    stack(top, vcmi_diode.strips[2], vcmi_diode.y1 + 1.1, "Metal1", "Metal3")
+    box(top, "Metal3", vca_x - 0.2, vcmi_diode.y1 + 0.9, vcmi_diode.strips[2], vcmi_diode.y1 + 1.3)
+    box(top, "Metal3", vca_x - 0.2, 22.0, vca_x + 0.2, vcmi_diode.y1 + 1.3)
     stack(top, vca_x, 22.2, "Metal2", "Metal3")
 
     # VCMI from XMB down to the sink row's track
-    vcmi_x = follower.strips[1]
+    vcmi_x = vcmi_diode.strips[1]
     stack(top, vcmi_x, 20.0, "Metal2", "Metal3")
     stack(top, vcmi_x, Y_LOWER["VCMI"], "Metal2", "Metal3")
     box(top, "Metal3", vcmi_x - 0.2, Y_LOWER["VCMI"], vcmi_x + 0.2, 20.0)
@@ -432,7 +433,7 @@ def draw():
     # VDDA: wells and the tie row
     box(top, "NWell", LEFT, Y_NWELL, 8.5, Y_NWELL_TOP)
     box(top, "NWell", mirror(8.5), Y_NWELL, mirror(LEFT), Y_NWELL_TOP)
-    box(top, "NWell", big.x0 - 0.8, big.y0 - 0.75, big.x1 + 0.5, Y_NWELL_TOP)
+    box(top, "NWell", vca_diode.x0 - 0.8, vca_diode.y0 - 0.75, vca_diode.x1 + 0.5, Y_NWELL_TOP)
     box(top, "NWell", LEFT, 33.3, mirror(LEFT), Y_NWELL_TOP)
     row = kit.pcell("ntap1", "ntap1_vdda", w=f"{round(2 * (AXIS - LEFT) - 0.6, 2)}u", l="1u")
     kit.place(top, row, LEFT + 0.3, Y_NTAP)
@@ -442,7 +443,7 @@ def draw():
     mim(top, "cmim_40", 40, AXIS - 20.0, Y_VCMI_B)
     box(top, "TopMetal1", AXIS + 9.0, Y_ROW_A + 39.0, AXIS + 10.64, Y_VCMI_B + 1.0)
     box(top, "Metal5", AXIS - 18.0, Y_ROW_A + 40.0, AXIS - 16.0, Y_VCMI_B)
-    vcmi_cap_x = follower.x1 - 0.4
+    vcmi_cap_x = vcmi_diode.x1 - 0.4
     stack(top, vcmi_cap_x, vcmi_y, "Metal2", "Metal4")
     box(top, "Metal4", vcmi_cap_x - 0.2, vcmi_y, vcmi_cap_x + 0.2, 37.3)
     island(top, vcmi_cap_x, 37.3, "Metal4")

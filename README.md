@@ -67,7 +67,8 @@ faults were caught: the cascode-bias slip in the bias mirror fails ota_gain, the
 fails logic_bench, and the comparator's missing latch via fails its LVS. In the same run
 signoff/ota.toml and signoff/stage1_network.toml failed: an analog configuration judges a row
 only when every block of its bench is drawn, and ota_ac holds the bias mirror, settle every block.
-Both rows are now on the pending list with that reason; no CI run has been made since.
+Both rows went on the pending list with that reason. The bias mirror has been drawn since, so
+signoff/ota.toml now judges ota_gain on drawn blocks (see Layout); no CI run has been made since.
 
 ### On the schematic (earlier runs)
 
@@ -186,23 +187,36 @@ every Newton iteration.
 
 ## Layout
 
-The OTA, the first integrator's network and the comparator are drawn, each by one short gdstk
-script in layout/ that places the kit's PCells (drawn one at a time by KLayout, layout/kit.py)
-and wires them by hand. The bootstrapped switch is a subcell of its own (layout/bootstrap_switch.py,
+The OTA, the bias mirror, the first integrator's network and the comparator are drawn, each by
+one short gdstk script in layout/ that places the kit's PCells (drawn one at a time by KLayout,
+layout/kit.py) and wires them by hand. The bootstrapped switch is a subcell of its own (layout/bootstrap_switch.py,
 25.2 x 32.1 um) that the OTA holds four times and the network ten times. Each drawn block has a
 configuration of kind analog that runs the kit's KLayout DRC deck, LVS in netgen, a capacitance-only
-extraction by Magic and one row on that extraction: signoff/ota.toml (ota_gain),
-signoff/stage1_network.toml (settling) and signoff/comparator.toml (comparator_delay, with the
-planted layout fault). `make layout` writes the GDS into build/layout, and `make layout_png`
-remakes the pictures below.
+extraction by Magic and one row on that extraction: signoff/ota.toml (ota_gain, on the OTA and the
+bias mirror that ota_ac holds), signoff/stage1_network.toml (settling) and signoff/comparator.toml
+(comparator_delay, with the planted layout fault). `make layout` writes the GDS into build/layout,
+and `make layout_png` remakes the pictures below.
 
 | Block | Size (um) | Area (um2) | Schematic MOS (fingers) | Magic's extraction | Merged | Matching |
 |---|---|---|---|---|---|---|
 | ota | 140.6 x 82.4 | 11,585 | 69 (472) | 472 MOS, 378 wiring capacitors | 65 MOS | one half drawn and mirrored about the axis; input pair as one 30-finger device in the pattern A BB AA ... BB AA B, in its own well on TAIL; each side's VBN and CMC sinks share one centroid |
 | stage1_network | 480.7 x 284.7 | 136,854 | 136 (276) | 276 MOS, 767 wiring capacitors | 136 MOS | CiA and CiB as eight columns of eight units (A_P A_N B_P B_N B_N B_P A_N A_P) in a ring of dummies, the trim units in the ring cells of CiB's columns; Cs1 as a P N N P array with dummies; P and N tracks mirrored and shielded |
 | comparator | 10.3 x 22.8 | 234 | 23 (34), with four kit cells | 34 MOS, 87 wiring capacitors | 23 MOS | input pair as a cross-quad of two 2-finger strips; latch, reset switches, buffers and set-reset outputs mirrored |
+| bias_mirror | 179.0 x 127.6 | 22,841 | 37 (132), with ten MIMs | 132 MOS, 160 wiring capacitors | 37 MOS | every NBOT device in one 67-finger row, drains shared in pairs in an interleaved order nearly symmetric about its centre, and every IBIAS cascode in one row of interleaved units; each stage's source copies and regulator copies share a source diffusion; stage 2 drawn as stage 1 mirrored; decoupling MIMs above |
 
-![OTA](doc/layout_ota.png) ![First integrator's network](doc/layout_stage1_network.png) ![Comparator](doc/layout_comparator.png)
+![OTA](doc/layout_ota.png) ![First integrator's network](doc/layout_stage1_network.png) ![Comparator](doc/layout_comparator.png) ![Bias mirror](doc/layout_bias_mirror.png)
+
+The bias mirror has no configuration of its own. ota_ac instantiates it beside the OTA, so
+signoff/ota.toml holds both, and `make extract` extracts the mirror through that file. The table
+gives ota_gain on this tree with the mirror drawn, and with the planted cascode-bias fault for
+comparison (the fault edits the schematic and the stage drawing that both stages share, then draws
+and extracts the block again):
+
+| ota_gain (dB) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| `signoff run signoff/ota.toml`, Magic's per-finger netlists | 66.96 | 62.54 | 63.58 | 69.96 |
+| `signoff sim signoff/savquad.toml ota_ac`, merged netlists | 66.97 | 62.54 | 63.59 | 69.96 |
+| the same with the fault planted | 50.07 | 40.46 | 41.48 | 52.03 |
 
 ### The extraction that the whole circuit simulates
 
