@@ -56,7 +56,7 @@ modulator: all
 	@mkdir -p build; log=build/signoff/savquad.sim.modulator/spec/modulator/tt/command.log; \
 	signoff sim signoff/savquad.toml modulator --corner tt > build/modulator.log 2>&1 & sim=$$!; \
 	shown=""; while kill -0 $$sim 2>/dev/null; do \
-		sleep 15; line=$$(grep '^segment [0-9]* of' $$log 2>/dev/null | tail -n 1); \
+		sleep 15; line=$$(grep -E '^(cycles up to|segment from)' $$log 2>/dev/null | tail -n 1); \
 		if [ -n "$$line" ] && [ "$$line" != "$$shown" ]; then echo "$$line"; shown=$$line; fi; \
 	done; wait $$sim; status=$$?; cat build/modulator.log; exit $$status
 	$(PYTHON) tools/plot_spectrum.py build/signoff/savquad.sim.modulator doc/modulator_tt_spectrum.png

@@ -34,9 +34,11 @@ MAX_STEP = 0.5e-9
 
 # The run goes in segments, each started from every node's voltage at the end of the last. A run
 # in one piece stopped on 'timestep too small' at a few select edges out of thousands, at places
-# that moved with any change of settings, so a segment that stops is run again with a shorter
-# largest step.
+# that moved with any change of settings. A segment that stops keeps its cycles up to the last
+# cycle boundary before the stop, and a short recovery segment with a shorter largest step takes
+# the run over the trouble spot.
 SEGMENT = 64
+RECOVERY = 4
 RETRY_STEPS = (0.8, 0.6, 0.4)
 # nodes driven by the bench's own sources take no initial condition
 DRIVEN = {"vdda", "vddd", "refp_src", "refn_src", "cm_src", "inp_src", "inn_src", "clk_src", "rst_src",
@@ -89,18 +91,14 @@ set num_threads=1
 set filetype=binary
 save all
 tran 0.1n {length} 0 {max_step} {start_mode}
-{measures}
 rusage totiter traniter tranpoints trancuriters
 write {folder}/state.raw
-let v1 = v(xdut.v1p) - v(xdut.v1n)
-let v2 = v(xdut.v2p) - v(xdut.v2n)
-linearize v(dout) v1 v2
-wrdata {folder}/dout.txt v(dout) v1 v2
 .endc
 .end
 """
 
-CHARGES = {"qa": "vdda", "qd": "vddd", "qrp": "vrefp", "qrn": "vrefn", "qcm": "vcms"}
+# supply sources whose charge gives the power
+SOURCES = {"vdda": "i(vdda)", "vddd": "i(vddd)", "vrefp": "i(vrefp)", "vrefn": "i(vrefn)", "vcm": "i(vcms)"}
 
 
 def cycle_start(cycle):
@@ -118,7 +116,7 @@ def tone_phase(offset):
     return 360.0 * ((TONE * (offset - START)) % 1.0)
 
 
-def write_deck(folder, first, last, lead_in, total, initial, settings, max_step):
+def write_deck(folder, first, last, total, initial, settings, max_step):
     """Deck of cycles first to last - 1 in its own time, which starts at first * PERIOD."""
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
@@ -138,31 +136,22 @@ def write_deck(folder, first, last, lead_in, total, initial, settings, max_step)
         supply, supply_digital, trim, reset = "{vdd}", "{vddd}", "{vdd}", "{vddd}"
         delay, phase, mode = 0.0, tone_phase(offset), ""
 
-    # supply charges over the recorded cycles that fall in this segment
-    record, stop = cycle_start(lead_in), cycle_start(total) + 0.2e-9
-    low, high = max(record, offset), min(stop, end)
-    measures = ""
-    if high > low:
-        measures = "\n".join(f"meas tran {name} integ i({source}) from={low - offset:.12e} to={high - offset:.12e}"
-                              for name, source in CHARGES.items())
-
     text = DECK.format(
         first_cycle=first, last_cycle=last - 1, kit_cells=Path(os.environ["PDK_ROOT"], KIT_CELLS), header=os.environ["SIGNOFF_HEADER"],
         netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, settings=settings, max_step=max_step,
         vdd=vdd, vddd=vddd, vcm=VCM, half=AMPLITUDE * VREF / 2, minus_half=-AMPLITUDE * VREF / 2, tone=TONE,
         supply=supply, supply_digital=supply_digital, trim=trim, reset=reset, delay=delay, phase=f"{phase:.9f}",
         start=START, high=PERIOD / 2 - 100e-12, period=PERIOD, length=f"{end - offset:.12e}", start_mode=mode,
-        initial=initial, measures=measures, folder=folder)
+        initial=initial, folder=folder)
     deck = folder / "modulator.sp"
     deck.write_text(text)
-    return deck, vdd, vddd, offset, measures != ""
+    return deck, offset, end
 
 
-def initial_conditions(raw):
-    """.ic lines that start the next segment from the last point of this one's raw file."""
-    names, values = measure.read_raw_last(raw)
-    lines = ["* every node's voltage at the end of the last segment"]
-    for name, kind, value in zip(names, *values):
+def initial_conditions(names, kinds, values):
+    """.ic lines that start the next segment from every node's voltage at one instant."""
+    lines = ["* every node's voltage where the last segment handed over"]
+    for name, kind, value in zip(names, kinds, values):
         node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
         if kind != "voltage" or "#" in node or node in DRIVEN:
             continue
@@ -170,21 +159,41 @@ def initial_conditions(raw):
     return "\n".join(lines) + "\n"
 
 
-def run_segment(folder, first, last, lead_in, total, initial, settings, max_step):
-    """One segment in its own folder, run again with shorter steps if it stops. Returns its results."""
+def handover(first, stopped_at):
+    """Last cycle boundary that a segment starting at cycle first passed before it stopped, or None.
+
+    Reset must have been released by then, since later segments hold it released.
+    """
+    boundary = int(np.floor(stopped_at / PERIOD))
+    if stopped_at - boundary * PERIOD < 1e-12:
+        boundary -= 1
+    if boundary <= first or boundary * PERIOD < cycle_start(RELEASE) + 100e-12:
+        return None
+    return boundary
+
+
+def run_segment(folder, first, last, total, initial, settings, max_step):
+    """One ngspice run of cycles first to last - 1. Returns its log, the raw table and the cycle it reached."""
     folder.mkdir(parents=True, exist_ok=True)
-    for attempt, scale in enumerate((1.0,) + RETRY_STEPS):
-        deck, vdd, vddd, offset, measured = write_deck(folder, first, last, lead_in, total, initial, settings,
-                                                       max_step * scale)
-        log = folder / "modulator.log"
-        with open(log, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", str(deck)], stdout=stream, stderr=subprocess.STDOUT, cwd=folder)
-        text = log.read_text(errors="replace")
-        if done.returncode == 0 and "Timestep too small" not in text and "simulation(s) aborted" not in text:
-            return text, attempt, vdd, vddd, offset, measured
-        print(f"segment of cycles {first} to {last - 1} stopped with a largest step of {max_step * scale * 1e9:.2f} ns",
-              file=sys.stderr)
-    sys.exit(f"ngspice failed in the segment of cycles {first} to {last - 1}; see {folder / 'modulator.log'}")
+    deck, offset, end = write_deck(folder, first, last, total, initial, settings, max_step)
+    log = folder / "modulator.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=stream, stderr=subprocess.STDOUT, cwd=folder)
+    text = log.read_text(errors="replace")
+    stopped = done.returncode != 0 or "Timestep too small" in text or "simulation(s) aborted" in text
+    try:
+        names, kinds, table = measure.read_raw(folder / "state.raw")
+    except ValueError:
+        if not stopped:
+            raise
+        return text, None, first
+    (folder / "state.raw").unlink()
+    if not stopped:
+        return text, (names, kinds, table, offset, end), last
+    reached = handover(first, offset + table[-1, names.index("time")])
+    if reached is None:
+        return text, None, first
+    return text, (names, kinds, table, offset, reached * PERIOD), reached
 
 
 def main():
@@ -200,33 +209,59 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     total = args.lead_in + args.cycles
 
-    began = time.monotonic()
-    edges = list(range(0, total, args.segment)) + [total]
-    if len(edges) > 2 and edges[1] * PERIOD <= cycle_start(RELEASE) + 100e-12:
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
+    if args.segment * PERIOD <= cycle_start(RELEASE) + 100e-12 and args.segment < total:
         sys.exit(f"the first segment must be longer than the {RELEASE} cycles held in reset")
-    initial, retries = "", 0
+    record_from, record_to = cycle_start(args.lead_in), cycle_start(total) + 0.2e-9
+
+    began = time.monotonic()
+    initial, stops, level = "", 0, 0
     pieces = []
     effort = {"points": 0, "iterations": 0}
-    charges = dict.fromkeys(CHARGES, 0.0)
-    for index, (first, last) in enumerate(zip(edges, edges[1:]), start=1):
+    charges = dict.fromkeys(SOURCES, 0.0)
+    first = 0
+    while first < total:
+        # normal segments at the full step; after a stop, a short one at the next shorter step
+        scale = 1.0 if level == 0 else RETRY_STEPS[level - 1]
+        last = min(first + (args.segment if level == 0 else RECOVERY), total)
+        if first == 0:
+            last = min(args.segment, total)
         segment = folder / f"segment_{first:04d}"
-        text, attempts, vdd, vddd, offset, measured = run_segment(
-            segment, first, last, args.lead_in, total, initial, args.settings, args.max_step)
-        retries += attempts
+        text, run, reached = run_segment(segment, first, last, total, initial, args.settings, args.max_step * scale)
         counts = measure.read_counts(text, {"points": "Transient timepoints", "iterations": "Transient iterations"})
         for key in effort:
             effort[key] += counts[key]
-        if measured:
-            for name, value in measure.read_measures(text, list(CHARGES)).items():
-                charges[name] += value
-        times, levels, stages = measure.read_wrdata(segment / "dout.txt", columns=3)
-        keep = slice(None) if last == total else times < (last * PERIOD - offset)
-        pieces.append(np.column_stack([times[keep] + offset, levels[keep], stages[0][keep], stages[1][keep]]))
-        if last < total:
-            initial = initial_conditions(segment / "state.raw")
-        (segment / "state.raw").unlink()
-        print(f"segment {index} of {len(edges) - 1} (cycles {first} to {last - 1}) done after "
-              f"{(time.monotonic() - began) / 60:.1f} min", file=sys.stderr, flush=True)
+        if reached < last:
+            stops += 1
+            print(f"segment from cycle {first} stopped with a largest step of {args.max_step * scale * 1e9:.2f} ns; "
+                  f"kept up to cycle {reached}", file=sys.stderr, flush=True)
+            if run is None:
+                level += 1
+                if level > len(RETRY_STEPS):
+                    sys.exit(f"ngspice stopped at every step size after cycle {first}; see {segment / 'modulator.log'}")
+                continue
+            level = min(level + 1, len(RETRY_STEPS))
+        else:
+            level = 0
+
+        # waveforms and supply charge up to the handover
+        names, kinds, table, offset, until = run
+        local = table[:, names.index("time")]
+        keep = local < until - offset if reached < total else slice(None)
+        columns = [table[:, names.index(name)] for name in ("v(dout)", "v(xdut.v1p)", "v(xdut.v1n)",
+                                                            "v(xdut.v2p)", "v(xdut.v2n)")]
+        pieces.append(np.column_stack([local[keep] + offset, columns[0][keep], (columns[1] - columns[2])[keep],
+                                       (columns[3] - columns[4])[keep]]))
+        low, high = max(record_from, offset), min(record_to, until)
+        if high > low:
+            for name, vector in SOURCES.items():
+                charges[name] += measure.integral(local, table[:, names.index(vector)], low - offset, high - offset)
+        if reached < total:
+            initial = initial_conditions(names, kinds, measure.values_at(names, table, until - offset))
+        first = reached
+        print(f"cycles up to {reached} of {total} done after {(time.monotonic() - began) / 60:.1f} min",
+              file=sys.stderr, flush=True)
     minutes = (time.monotonic() - began) / 60
     joined = np.vstack(pieces)
     times, levels, stages = joined[:, 0], joined[:, 1], [joined[:, 2], joined[:, 3]]
@@ -236,8 +271,8 @@ def main():
     record = bits[args.lead_in:]
 
     window = cycle_start(total) + 0.2e-9 - cycle_start(args.lead_in)
-    supplies = {"vdda": (vdd, charges["qa"]), "vddd": (vddd, charges["qd"]),
-                "vrefp": (0.85, charges["qrp"]), "vrefn": (0.25, charges["qrn"]), "vcm": (VCM, charges["qcm"])}
+    levels_of = {"vdda": vdd, "vddd": vddd, "vrefp": 0.85, "vrefn": 0.25, "vcm": VCM}
+    supplies = {name: (levels_of[name], charges[name]) for name in SOURCES}
     powers = measure.source_power(supplies, window)
 
     # the model starts where reset releases the integrators, from cleared states
@@ -259,8 +294,7 @@ def main():
     print(f"run_minutes = {minutes:.2f}")
     print(f"points_per_cycle = {effort['points'] / total:.1f}")
     print(f"iterations_per_point = {effort['iterations'] / effort['points']:.2f}")
-    print(f"segments = {len(edges) - 1}")
-    print(f"segment_retries = {retries}")
+    print(f"segment_stops = {stops}")
 
     # stage outputs just before each strobe, for comparing runs cycle by cycle
     ends = [cycle_start(n + 1) - 0.5e-9 for n in range(total)]

@@ -22,8 +22,11 @@ def read_wrdata(path, columns=1):
     return table[:, 0], table[:, 1], [table[:, 2 * k + 1] for k in range(1, columns)]
 
 
-def read_raw_last(path):
-    """Names, kinds and values of every vector at the last point of an ngspice binary raw file (real)."""
+def read_raw(path):
+    """Names, kinds and a (points x vectors) table of an ngspice binary raw file (real).
+
+    A run that stopped early leaves a file whose points end where it stopped.
+    """
     try:
         data = open(path, "rb").read()
     except OSError as error:
@@ -44,8 +47,37 @@ def read_raw_last(path):
     body = data[marker + len(b"Binary:\n"):]
     if len(body) != int(points[1]) * width * 8 or int(points[1]) == 0:
         raise ValueError(f"{path} holds {len(body)} bytes, not {points[1]} points of {width} vectors")
-    values = np.frombuffer(body[-width * 8:], dtype="<f8")
-    return [name for _, name, _ in listed], ([kind for _, _, kind in listed], values)
+    table = np.frombuffer(body, dtype="<f8").reshape(int(points[1]), width)
+    return [name for _, name, _ in listed], [kind for _, _, kind in listed], table
+
+
+def values_at(names, table, instant):
+    """Every vector of a raw table at one instant, linear between the points around it."""
+    times = table[:, names.index("time")]
+    # the run's last point carries the rounding of its stop time
+    if abs(instant - times[-1]) < 1e-15:
+        instant = times[-1]
+    if not times[0] <= instant <= times[-1]:
+        raise ValueError(f"{instant:.6e} s lies outside the run ({times[0]:.6e} to {times[-1]:.6e} s)")
+    after = min(int(np.searchsorted(times, instant)), len(times) - 1)
+    before = max(after - 1, 0)
+    if times[after] == times[before]:
+        return table[after].copy()
+    weight = (instant - times[before]) / (times[after] - times[before])
+    return table[before] + weight * (table[after] - table[before])
+
+
+def integral(times, values, low, high):
+    """Trapezoidal integral of a sampled waveform from low to high, both within its times."""
+    # the run's last point carries the rounding of its stop time
+    if abs(high - times[-1]) < 1e-15:
+        high = min(high, times[-1])
+    if not times[0] <= low <= high <= times[-1]:
+        raise ValueError(f"the window {low:.6e} to {high:.6e} s lies outside the waveform")
+    inside = (times > low) & (times < high)
+    grid = np.concatenate([[low], times[inside], [high]])
+    samples = np.interp(grid, times, values)
+    return float(np.sum((grid[1:] - grid[:-1]) * (samples[1:] + samples[:-1]) / 2))
 
 
 def sample_bits(times, levels, instants, supply):
@@ -57,19 +89,6 @@ def sample_bits(times, levels, instants, supply):
     if np.any(unsure):
         raise ValueError(f"{int(np.sum(unsure))} samples are neither high nor low")
     return np.where(values > supply / 2, 1, -1)
-
-
-def read_measures(text, names):
-    """{name: value} of ngspice '.meas' results; a missing or failed one raises."""
-    found = {}
-    for name in names:
-        match = re.search(rf"(?im)^{name}\s*=\s*([-+0-9.eE]+)", text)
-        if not match:
-            raise ValueError(f"the measure {name} is missing or failed")
-        found[name] = float(match[1])
-        if not math.isfinite(found[name]):
-            raise ValueError(f"the measure {name} is not finite")
-    return found
 
 
 def read_counts(text, labels):

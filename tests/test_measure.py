@@ -32,15 +32,6 @@ def test_power_needs_a_window():
         measure.source_power({"vdda": (1.2, -1e-9)}, 0)
 
 
-def test_measures_are_read_and_a_failed_one_raises():
-    text = "qa                  =  -1.23e-09 from=  1e-06 to=  2e-06\nqd = failed\n"
-    assert measure.read_measures(text, ["qa"]) == {"qa": pytest.approx(-1.23e-9)}
-    with pytest.raises(ValueError):
-        measure.read_measures(text, ["qd"])
-    with pytest.raises(ValueError):
-        measure.read_measures(text, ["qx"])
-
-
 def test_a_missing_waveform_fails(tmp_path):
     with pytest.raises(ValueError):
         measure.read_wrdata(tmp_path / "absent.txt")
@@ -74,12 +65,30 @@ def write_raw(path, rows, names=("time", "a", "b#branch"), kinds=("time", "volta
     path.write_bytes(header.encode() + np.array(rows, dtype="<f8").tobytes())
 
 
-def test_raw_gives_the_last_point(tmp_path):
+def test_raw_table_and_a_value_between_points(tmp_path):
     path = tmp_path / "state.raw"
-    write_raw(path, [[0, 0.1, 1e-3], [1e-9, 0.7, -2e-3]])
-    names, (kinds, values) = measure.read_raw_last(path)
+    write_raw(path, [[0, 0.1, 1e-3], [1e-9, 0.7, -2e-3], [3e-9, 0.3, 0]])
+    names, kinds, table = measure.read_raw(path)
     assert names == ["time", "a", "b#branch"] and kinds[1] == "voltage"
-    assert list(values) == [1e-9, 0.7, -2e-3]
+    assert list(table[-1]) == [3e-9, 0.3, 0]
+    middle = measure.values_at(names, table, 2e-9)
+    assert middle[1] == pytest.approx(0.5) and middle[2] == pytest.approx(-1e-3)
+    assert list(measure.values_at(names, table, 1e-9)) == [1e-9, 0.7, -2e-3]
+    with pytest.raises(ValueError):
+        measure.values_at(names, table, 4e-9)
+
+
+def test_integral_of_a_ramp_and_a_step():
+    times = np.array([0, 1, 2, 4.0])
+    assert measure.integral(times, times, 0, 4) == pytest.approx(8)
+    # ends between points are interpolated, and the order of the bounds matters
+    assert measure.integral(times, times, 0.5, 3) == pytest.approx(4.375)
+    step = np.array([0, 0, 1, 1.0])
+    assert measure.integral(times, step, 1, 4) == pytest.approx(2.5)
+    with pytest.raises(ValueError):
+        measure.integral(times, times, 3, 0.5)
+    with pytest.raises(ValueError):
+        measure.integral(times, times, 0, 5)
 
 
 def test_a_cut_raw_fails(tmp_path):
@@ -87,7 +96,7 @@ def test_a_cut_raw_fails(tmp_path):
     write_raw(path, [[0, 0.1, 1e-3], [1e-9, 0.7, -2e-3]])
     path.write_bytes(path.read_bytes()[:-8])
     with pytest.raises(ValueError):
-        measure.read_raw_last(path)
+        measure.read_raw(path)
     path.write_text("Title: test\nNo. Variables: 3\n")
     with pytest.raises(ValueError):
-        measure.read_raw_last(path)
+        measure.read_raw(path)

@@ -24,3 +24,71 @@ def test_a_segment_takes_up_the_tone_where_the_last_left_it(cycles):
 def test_the_first_segment_outlasts_reset():
     # later segments hold reset at its released level
     assert bench.SEGMENT * bench.PERIOD > bench.cycle_start(bench.RELEASE) + 100e-12
+
+
+def test_a_stopped_segment_hands_over_at_the_last_boundary_it_passed():
+    period = bench.PERIOD
+    assert bench.handover(64, 70.4 * period) == 70
+    # a stop exactly on a boundary hands over at the one before
+    assert bench.handover(64, 70 * period) == 69
+    # no boundary passed, or still in reset: the segment is run again whole
+    assert bench.handover(64, 64.9 * period) is None
+    assert bench.handover(0, 20.5 * period) is None
+    assert bench.handover(0, 40.5 * period) == 40
+
+
+def test_initial_conditions_skip_driven_nodes_and_currents():
+    names = ["time", "v(xdut.v1p)", "v(vdda)", "i(vdda)", "v(xdut.x1#int)"]
+    kinds = ["time", "voltage", "voltage", "current", "voltage"]
+    lines = bench.initial_conditions(names, kinds, [1e-9, 0.61, 1.2, -1e-3, 0.3]).splitlines()
+    assert lines[1:] == [".ic v(xdut.v1p)=6.100000000e-01"]
+
+
+def fake_ngspice(tmp_path, monkeypatch, stop_after, log):
+    """Stands in for ngspice: writes a raw file that ends stop_after seconds into the segment."""
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+
+    def run(command, stdout, stderr, cwd):
+        stdout.write(log)
+        if stop_after is not None:
+            times = np.linspace(0, stop_after, 50)
+            rows = np.column_stack([times, 0.5 + times * 1e6, -1e-3 + 0 * times])
+            header = ("Title: fake\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 3\n"
+                      f"No. Points: {len(times)}\nVariables:\n\t0\ttime\ttime\n\t1\tv(xdut.v1p)\tvoltage\n"
+                      "\t2\ti(vdda)\tcurrent\nBinary:\n")
+            (Path(cwd) / "state.raw").write_bytes(header.encode() + rows.astype("<f8").tobytes())
+        return type("Done", (), {"returncode": 0})()
+
+    monkeypatch.setattr(bench.subprocess, "run", run)
+
+
+def test_a_stopped_segment_keeps_its_cycles_up_to_the_boundary(tmp_path, monkeypatch):
+    period = bench.PERIOD
+    fake_ngspice(tmp_path, monkeypatch, 6.4 * period, "doAnalyses: TRAN:  Timestep too small\n")
+    text, run, reached = bench.run_segment(tmp_path / "s", 64, 128, 608, "", "method=trap", 0.5e-9)
+    names, kinds, table, offset, until = run
+    assert reached == 70 and offset == pytest.approx(64 * period) and until == pytest.approx(70 * period)
+    assert not (tmp_path / "s" / "state.raw").exists()
+
+
+def test_a_whole_segment_reaches_its_end(tmp_path, monkeypatch):
+    period = bench.PERIOD
+    fake_ngspice(tmp_path, monkeypatch, 64 * period, "Transient timepoints = 10\n")
+    text, run, reached = bench.run_segment(tmp_path / "s", 64, 128, 608, "", "method=trap", 0.5e-9)
+    assert reached == 128 and run[4] == pytest.approx(128 * period)
+
+
+def test_a_segment_that_stops_early_or_writes_nothing_is_run_again(tmp_path, monkeypatch):
+    period = bench.PERIOD
+    fake_ngspice(tmp_path, monkeypatch, 0.5 * period, "Timestep too small\n")
+    assert bench.run_segment(tmp_path / "s", 64, 128, 608, "", "method=trap", 0.5e-9)[1:] == (None, 64)
+    fake_ngspice(tmp_path, monkeypatch, None, "tran simulation(s) aborted\n")
+    assert bench.run_segment(tmp_path / "t", 64, 128, 608, "", "method=trap", 0.5e-9)[1:] == (None, 64)
+
+
+def test_a_whole_segment_without_its_raw_file_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, None, "Transient timepoints = 10\n")
+    with pytest.raises(ValueError):
+        bench.run_segment(tmp_path / "s", 64, 128, 608, "", "method=trap", 0.5e-9)
