@@ -112,11 +112,13 @@ added the two cases at the end.
      - blocks function
      - The cause is not found. Every setting tried moved the stops to another corner and cycle
        (see Design failures). The bench now runs in segments of 64 cycles, each started from every
-       node's voltage at the end of the last, and runs a segment that stops again with a shorter
-       largest step. A restart kept every decision of a run in one piece, with the stage outputs
-       within 0.24 mV (stage 1) and 0.91 mV (stage 2).
-     - bench ``modulator`` at four corners, which prints segments and segment_retries;
-       ``tests/test_measure.py`` (state reader)
+       node's voltage at the end of the last. A segment that stops hands over at its last cycle
+       boundary, and four cycles from there run with a shorter largest step. A restart kept every
+       decision of a run in one piece, with the stage outputs within 0.24 mV (stage 1) and 0.91 mV
+       (stage 2).
+     - bench ``modulator`` at four corners, which prints segment_stops;
+       ``tests/test_measure.py`` (raw reader, charge integral) and ``tests/test_segments.py``
+       (handover)
    * - Settle window closes on the wrong edge
      - The window ended at the phase's closing edge, after the early phase had opened the summing
        node and kicked the output, so every corner read the whole phase.
@@ -160,7 +162,7 @@ added the two cases at the end.
        takes.
      - bench ``modulator`` at tt, which ``make modulator`` runs (the target itself was not timed
        again after the change; the bench's hand run at tt took 72 minutes). The target now prints
-       each segment as it ends, with the minutes so far.
+       the cycles done as each segment ends, with the minutes so far.
    * - Extracted core doubles the whole-circuit run
      - Magic returns one device per finger. With both OTAs and stage1_network extracted, the whole
        circuit goes from about 1,030 to about 1,970 device evaluations per iteration, and a corner

@@ -247,6 +247,13 @@ Whole-circuit run in segments
    -9.4125 dBFS and agree_db 0.2957, 0.010 dB from a tighter run in one piece (reltol=1e-4 with the
    shunt above, 680 time points a cycle: -9.4223 dBFS, agree_db 0.3055).
 
+   Each rerun cost a whole segment, seven to eight minutes at the slow corners, and CI's run on the
+   drawn core had three of them (two at ss_hot, one at ss_cold). A segment that stops now keeps
+   its cycles up to the last cycle boundary before the stop. Only a recovery segment of four cycles
+   from there takes the shorter step, and the run then goes on in normal segments. The supply
+   charge is integrated from the raw file, which ngspice writes up to the stop, instead of by
+   ``meas``, which needs the whole segment.
+
 Comparator offset from its own drain wiring
    The first drawn comparator decided the bench's 1 mV input wrongly at tt. The wiring around the
    input pair's crossings put 0.135 fF more on DRAINP than on DRAINN, a built-in offset of 1.6 mV.

@@ -129,10 +129,12 @@ input from the cycle where reset releases the integrators. RST_N is held low for
 cycles after the supply ramp, which the macro needs so that the bias lines settle and the
 integrators start from zero.
 
-The bench runs the 608 cycles in ten segments of 64 cycles (the last of 32). Each later segment
-starts from every node's voltage at the end of the one before, and a segment that stops on
-'timestep too small' is run again with a shorter largest step (0.4, 0.3, then 0.2 ns); the bench
-prints how many it ran again. The figures below come from hand runs of the bench
+The bench runs the 608 cycles in segments of 64 cycles. Each later segment starts from every
+node's voltage where the one before handed over. A segment that stops on 'timestep too small'
+keeps its cycles up to the last cycle boundary before the stop, four cycles from there run again
+with a shorter largest step (0.4, 0.3, then 0.2 ns), and the run goes on in normal segments. The
+bench prints how many segments stopped (segment_stops). Before that change a stopped segment was
+run again whole. The figures below come from hand runs of the bench
 (`python3 benches/modulator.py` with signoff's header and netlist for each corner), eight runs side
 by side on this 8-core machine. The bench then had the 0.4 and 0.3 ns reruns only; the 0.2 ns one
 was added after them, and no run needed the 0.3 ns one. The tt run is on the committed circuit; the other three ran on the
