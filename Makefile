@@ -1,7 +1,7 @@
 # savquad build and checks
 PYTHON ?= python3
-# run_minutes of the modulator bench at tt by hand, with other runs side by side, see the README
-MODULATOR_MINUTES := 72
+# run_minutes of the modulator bench at tt (signoff sim, four to six runs side by side), see the README
+MODULATOR_MINUTES := 78
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out signoff/corners.toml signoff/savquad.limits.toml,$(CONFIGS))
 
@@ -55,7 +55,7 @@ logic: sequencer
 
 # whole modulator at the typical corner, with its spectrum
 modulator: all
-	@echo "The whole modulator runs 608 clock cycles on transistors, in ten segments: about $(MODULATOR_MINUTES) minutes at tt on one core."
+	@echo "The whole modulator runs 608 clock cycles on transistors, in segments of 64: about $(MODULATOR_MINUTES) minutes at tt on one core."
 	@mkdir -p build; log=build/signoff/savquad.sim.modulator/spec/modulator/tt/command.log; \
 	signoff sim signoff/savquad.toml modulator --corner tt > build/modulator.log 2>&1 & sim=$$!; \
 	shown=""; while kill -0 $$sim 2>/dev/null; do \
