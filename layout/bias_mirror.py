@@ -9,6 +9,7 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
+from kit import box, cuts, snap, stack  # noqa: E402
 
 OUT = kit.ROOT / "build" / "layout" / "bias_mirror.gds"
 
@@ -51,38 +52,6 @@ Y_VCMI_B = 85.0
 LEFT = -9.6
 
 TRACK = 0.30
-PAD = 0.40
-
-
-def snap(value, grid=0.005):
-    return round(round(value / grid) * grid, 3)
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    kit.rect(cell, layer, snap(x0), snap(y0), snap(x1), snap(y1))
-
-
-def cuts(cell, via, x0, y0, x1, y1, size=kit.VIA_SIZE, space=kit.VIA_SPACE, margin=0.06):
-    """kit.via_array with the cuts on the 5 nm grid."""
-    pitch = size + space
-    columns = max(1, int((x1 - x0 - 2 * margin - size) / pitch + 1e-6) + 1)
-    rows = max(1, int((y1 - y0 - 2 * margin - size) / pitch + 1e-6) + 1)
-    x_start = snap((x0 + x1) / 2 - ((columns - 1) * pitch + size) / 2)
-    y_start = snap((y0 + y1) / 2 - ((rows - 1) * pitch + size) / 2)
-    for column in range(columns):
-        for row in range(rows):
-            x, y = round(x_start + column * pitch, 3), round(y_start + row * pitch, 3)
-            kit.rect(cell, via, x, y, round(x + size, 3), round(y + size, 3))
-
-
-def stack(cell, x, y, lower, upper, size=PAD):
-    """Pads from lower to upper metal with cuts between, centred on (x, y)."""
-    x, y = snap(x), snap(y)
-    first, last = kit.METALS.index(lower), kit.METALS.index(upper)
-    for level in range(first, last + 1):
-        box(cell, kit.METALS[level], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-    for level in range(first, last):
-        cuts(cell, kit.VIAS[level], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 def contact(cell, x, y):

@@ -148,3 +148,37 @@ def write(top, path):
     library.add(top, *top.dependencies(True))
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(path))
+
+
+# Grid-snapped helpers of the hand-wired blocks
+
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 3)
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    rect(cell, layer, snap(x0), snap(y0), snap(x1), snap(y1))
+
+
+def cuts(cell, via, x0, y0, x1, y1, size=VIA_SIZE, space=VIA_SPACE, margin=0.06):
+    """via_array with the cuts on the 5 nm grid."""
+    pitch = size + space
+    columns = max(1, int((x1 - x0 - 2 * margin - size) / pitch + 1e-6) + 1)
+    rows = max(1, int((y1 - y0 - 2 * margin - size) / pitch + 1e-6) + 1)
+    x_start = snap((x0 + x1) / 2 - ((columns - 1) * pitch + size) / 2)
+    y_start = snap((y0 + y1) / 2 - ((rows - 1) * pitch + size) / 2)
+    for column in range(columns):
+        for row in range(rows):
+            x, y = round(x_start + column * pitch, 3), round(y_start + row * pitch, 3)
+            rect(cell, via, x, y, round(x + size, 3), round(y + size, 3))
+
+
+# 0.40 um pads meet the smallest metal area on Metal2 to Metal4 (Mn.d)
+def stack(cell, x, y, lower, upper, size=0.40):
+    """Pads from lower to upper metal with cuts between, centred on (x, y)."""
+    x, y = snap(x), snap(y)
+    first, last = METALS.index(lower), METALS.index(upper)
+    for level in range(first, last + 1):
+        box(cell, METALS[level], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    for level in range(first, last):
+        cuts(cell, VIAS[level], x - size / 2, y - size / 2, x + size / 2, y + size / 2)

@@ -9,12 +9,12 @@ import gdstk
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bootstrap_switch  # noqa: E402
 import kit  # noqa: E402
+from kit import box, cuts, snap, stack  # noqa: E402
 
 OUT = kit.ROOT / "build" / "layout" / "ota.gds"
 
 BUS = (0.40, 0.70)      # gate bus poly, from the active edge
 BAR = (0.42, 0.68)      # its Metal1 bar
-PAD = 0.40              # via pads on Metal2 to Metal4 (Mn.d)
 
 
 class Mos:
@@ -73,33 +73,6 @@ class Mos:
         return (m0 + m1) / 2
 
 
-def snap(value, grid=0.005):
-    return round(round(value / grid) * grid, 3)
-
-
-def cuts(cell, via, x0, y0, x1, y1, size=kit.VIA_SIZE, space=kit.VIA_SPACE, margin=0.06):
-    """kit.via_array with the cuts on the 5 nm grid."""
-    pitch = size + space
-    columns = max(1, int((x1 - x0 - 2 * margin - size) / pitch + 1e-6) + 1)
-    rows = max(1, int((y1 - y0 - 2 * margin - size) / pitch + 1e-6) + 1)
-    x_start = snap((x0 + x1) / 2 - ((columns - 1) * pitch + size) / 2)
-    y_start = snap((y0 + y1) / 2 - ((rows - 1) * pitch + size) / 2)
-    for column in range(columns):
-        for row in range(rows):
-            x, y = round(x_start + column * pitch, 3), round(y_start + row * pitch, 3)
-            kit.rect(cell, via, x, y, round(x + size, 3), round(y + size, 3))
-
-
-def stack(cell, x, y, lower, upper, size=PAD):
-    """Pads from lower to upper metal with cuts between, centred on (x, y)."""
-    x, y = snap(x), snap(y)
-    first, last = kit.METALS.index(lower), kit.METALS.index(upper)
-    for level in range(first, last + 1):
-        box(cell, kit.METALS[level], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-    for level in range(first, last):
-        cuts(cell, kit.VIAS[level], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
 def island(cell, x, y, lower="Metal4"):
     """TopMetal1 down to a lower metal through a Metal5 island, for a MIM top plate."""
     x, y = snap(x), snap(y)
@@ -107,10 +80,6 @@ def island(cell, x, y, lower="Metal4"):
     box(cell, "Metal5", x - 0.31, y - 0.31, x + 0.31, y + 0.31)
     box(cell, "TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
     stack(cell, x, y, lower, "Metal5")
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    kit.rect(cell, layer, snap(x0), snap(y0), snap(x1), snap(y1))
 
 
 def strap(cell, x0, x1, y0, y1, buses):
