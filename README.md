@@ -61,14 +61,18 @@ Whole circuit in that run, four corners side by side with the other benches:
 Every corner takes more than the 30 minutes aimed at (77.8 at the slowest), within the bench's
 bound of 114. In that run the settle bench did not finish within signoff's 30 minutes at any
 corner, with the whole circuit beside it, so settling has no figure on the drawn core from CI.
-The drawn network's own hand run gave 7.97 ns at tt (6.91 on its schematic). The comparator's
-offset, ota_psrr and the trim's mismatch rows ran over their 20 samples and passed. The planted
-faults were caught: the cascode-bias slip in the bias mirror fails ota_gain, the polarity slip
-fails logic_bench, and the comparator's missing latch via fails its LVS. In the same run
-signoff/ota.toml and signoff/stage1_network.toml failed: an analog configuration judges a row
-only when every block of its bench is drawn, and ota_ac holds the bias mirror, settle every block.
-Both rows went on the pending list with that reason. The bias mirror has been drawn since, so
-signoff/ota.toml now judges ota_gain on drawn blocks (see Layout); no CI run has been made since.
+The comparator's offset, ota_psrr and the trim's mismatch rows ran over their 20 samples and
+passed. The planted faults were caught: the cascode-bias slip in the bias mirror fails ota_gain,
+the polarity slip fails logic_bench, and the comparator's missing latch via fails its LVS.
+
+The drawn blocks' own configurations, from the CI run on commit 340c42a (clean clone, empty HOME),
+on Magic's per-finger extractions:
+
+| Configuration | Row | tt | ss_hot | ss_cold | ff_cold | Limit | Verdict |
+|---|---|---|---|---|---|---|---|
+| signoff/ota.toml (OTA and bias mirror drawn) | ota_gain (dB) | 66.96 | 62.54 | 63.58 | 69.96 | >= 55 | SIGNOFF PASS |
+| signoff/comparator.toml | comparator_delay (ns) | 0.510 | 0.824 | 1.058 | 0.343 | <= 1.5 | SIGNOFF PASS |
+| signoff/stage1_network.toml (network, OTA and bias mirror drawn) | settling (ns) | 7.51 | 9.81 | 9.76 | 6.96 | <= 9 | SIGNOFF OPEN, settling pending |
 
 ### On the schematic (earlier runs)
 
@@ -174,18 +178,24 @@ steps below were each compared on the same circuit at tt.
 | gear, reltol=1e-3 | 608 cycles at tt: 98.6 min, 373 points and 4.10 iterations per point a cycle; -9.42 dBFS, agree_db 0.30, 2.17 mW | ran through, but beyond the bench's bound |
 | a 10 Gohm shunt on every node, rshunt=1e10 (dropped) | 608-cycle runs at all four corners | ran through at tt (-9.41 dBFS), ss_cold and ff_cold, stopped at ss_hot in cycle 435 |
 | segments of 64 cycles, each started from the last one's node voltages, a stopped one run again with a shorter step | 608-cycle runs at all four corners, table above; a 64-cycle run at tt restarted after cycle 36 | every corner ran through, with three segments run again; the restart kept all 28 following decisions, stage 1 within 0.24 mV and stage 2 within 0.91 mV of the run in one piece; over the full record at tt the tone (-9.4125 dBFS) and agree_db (0.2957) lie 0.010 dB from a tighter run (reltol=1e-4 with the shunt, 680 points a cycle: -9.4223 dBFS, agree_db 0.3055, 167 min) and 0.006 dB from the gear run |
+| largest step 1 ns instead of 0.5 ns (dropped) | 24 cycles at tt from cycle 64 of a whole run, three runs side by side: 4,818 time points and 23,803 iterations in 161 s against 4,999 and 24,235 in 171 s | 6% saved; half of each cycle's points fall within 2.5 ns of the CLK edges and only about 30 are set by the largest step, so the step is not the lever |
+| a stopped segment hands over at its last cycle boundary, and only a four-cycle recovery segment takes the shorter step | replaces the rerun of the whole segment, which cost 7 to 8 minutes each at the slow corners; CI's run on a963b8f ran three segments again (two at ss_hot, one at ss_cold) | tested with a stand-in for ngspice (tests/test_segments.py); no segment stopped in the runs made since, so the saving is not yet measured on a whole run |
 
 The 64-cycle comparisons ran with other simulations side by side on this 8-core machine, so their
 minutes are only comparable with each other. The 608-cycle runs of the lower rows were made by
 hand with the bench (`benches/modulator.py --settings ...`), six to eight runs side by side. The
 earlier full runs (62.6 and 89.8 min) were made on the design as it first landed.
 
-Every corner takes 72 to 85 minutes with eight runs side by side, against the 30 aimed at and the
-60 allowed, and the bench's bound is 114 minutes (the slowest plus a third). A corner in CI's
-earlier runs, four corners side by side with the other benches, took 59 to 61 minutes. The run is
-slow because the circuit holds about 1,030 MOS, a third of them in the 32 bootstrapped switches and
-half of the rest in the clock generator and the sequencer, and every one of them is evaluated at
-every Newton iteration.
+Every corner takes more than the 60 minutes allowed, against the 30 aimed at. The tt run by
+`signoff sim signoff/savquad.toml modulator --corner tt -j 1` on commit 041af08, with four to six
+other runs beside it, took 77.6 minutes (205.7 points per cycle, 4.84 iterations per point, no
+segment stopped) and gave -9.3513 dBFS, agree_db 0.2345 and 2.2403 mW, the same as CI's run on
+a963b8f. The bench's bound is 114 minutes (the slowest plus a third). The run is slow because the
+circuit holds about 1,020 MOS and every one of them is evaluated at every Newton iteration. Half of
+them are logic (clock generator 304, kit-cell sequencer 220, of which its five flip-flops are 160),
+and a third sit in the 32 bootstrapped switches (352), eight of which switch fixed levels (VCM).
+The settings above are exhausted, so the next cuts are in the circuit: a leaner bootstrapped switch,
+a plain switch where the level is fixed, and the sequencer's flip-flops.
 
 ## Layout
 
@@ -198,6 +208,19 @@ extraction by Magic and one row on that extraction: signoff/ota.toml (ota_gain, 
 bias mirror that ota_ac holds), signoff/stage1_network.toml (settling) and signoff/comparator.toml
 (comparator_delay, with the planted layout fault). `make layout` writes the GDS into build/layout,
 and `make layout_png` remakes the pictures below.
+
+The settling row of signoff/stage1_network.toml runs on a testbench of the first integrator alone
+(benches/settle_stage1.sp), because an analog configuration judges a row only when every block of
+its bench is drawn. It holds the OTA and the network with the bias mirror, all drawn, and stage 2's
+sampling capacitor loads the output through kit switches. The clock generator's own kit output
+inverters make the controls, driven by sources timed from the clocks bench's deck at the corner's
+supply (benches/settle_stage1_sources.py writes them), and the DAC takes the loop model's
+decisions from the release of reset. `signoff sim signoff/stage1_network.toml settle` read
+7.51 ns at tt, 9.82 ns at ss_hot, 9.75 ns at ss_cold and 6.95 ns at ff_cold, in 17 to 19 minutes a
+corner with two runs side by side, so the slow corners still miss 9 ns. At tt the whole-loop bench
+of signoff/savquad.toml reads 7.67 ns on the merged extraction. The model's decisions differ from
+the circuit's in a few cycles (38, 42, 44, 57 and 69 at tt), so the two benches time their largest
+steps in different cycles.
 
 | Block | Size (um) | Area (um2) | Schematic MOS (fingers) | Magic's extraction | Merged | Matching |
 |---|---|---|---|---|---|---|
@@ -254,8 +277,9 @@ CI prints it. In short:
 
 - The whole-circuit run: a run in one piece stops on 'timestep too small' at a few of stage 2's
   select edges, 4 to 7 ns into a cycle, at places that move with every change of settings (see
-  Design failures). The cause is not found. The bench runs in segments and reruns one that stops,
-  so every corner runs through, but each corner takes 72 to 85 minutes against the 30 aimed at.
+  Design failures). The cause is not found. The bench runs in segments and hands over past a stop,
+  so every corner runs through, but each corner takes 68 to 78 minutes in CI, against the 30
+  aimed at and the 60 allowed.
 - Settling: the slowest large step takes 9.41 ns at ss_hot and 10.18 ns at ss_cold against 9 ns
   (7.01 ns at tt, 5.98 ns at ff_cold). After the P2 kick one cascode is cut off and its gate needs
   about 5 ns to return at the slow corners, and the summing-node common mode then drifts to the
@@ -279,7 +303,7 @@ On a fresh machine, from the project's root:
 
 | What | Command |
 |---|---|
-| whole modulator at tt, with its spectrum in doc/modulator_tt_spectrum.png (about 72 minutes, measured with other runs side by side; the bench's bound is 114) | `python3 -m pip install -r requirements.txt && make modulator` |
+| whole modulator at tt, with its spectrum in doc/modulator_tt_spectrum.png (about 78 minutes, measured with other runs side by side; the bench's bound is 114) | `python3 -m pip install -r requirements.txt && make modulator` |
 | tests (model, measurement code, logic) | `python3 -m pip install -r requirements.txt && make test` |
 | everything CI runs | `bash .ci/run` |
 
