@@ -1,25 +1,8 @@
 """Readers of simulator output, shared by the command benches."""
 
-import math
 import re
 
 import numpy as np
-
-
-def read_wrdata(path, columns=1):
-    """Times and values of an ngspice wrdata file of one or more vectors on one time base.
-
-    With more than one vector the result is (times, first, [the others]).
-    """
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise ValueError(f"cannot read {path}: {error}") from None
-    if table.shape[0] < 2 or table.shape[1] != 2 * columns:
-        raise ValueError(f"{path} holds no waveform of {columns} vector(s)")
-    if columns == 1:
-        return table[:, 0], table[:, 1]
-    return table[:, 0], table[:, 1], [table[:, 2 * k + 1] for k in range(1, columns)]
 
 
 def read_raw(path):

@@ -32,24 +32,6 @@ def test_power_needs_a_window():
         measure.source_power({"vdda": (1.2, -1e-9)}, 0)
 
 
-def test_a_missing_waveform_fails(tmp_path):
-    with pytest.raises(ValueError):
-        measure.read_wrdata(tmp_path / "absent.txt")
-    garbled = tmp_path / "garbled.txt"
-    garbled.write_text("0 1\nnot numbers\n")
-    with pytest.raises(ValueError):
-        measure.read_wrdata(garbled)
-
-
-def test_wrdata_with_several_vectors(tmp_path):
-    path = tmp_path / "three.txt"
-    path.write_text("0 1 0 2 0 3\n1 4 1 5 1 6\n")
-    times, first, others = measure.read_wrdata(path, columns=3)
-    assert list(first) == [1, 4] and list(others[1]) == [3, 6]
-    with pytest.raises(ValueError):
-        measure.read_wrdata(path, columns=2)
-
-
 def test_counts_are_read_and_a_missing_one_raises():
     text = "Transient iterations = 10134\n\nTransient iterations for the last time point = 0\nTransient timepoints = 5068\n"
     labels = {"points": "Transient timepoints", "iterations": "Transient iterations"}
