@@ -100,9 +100,10 @@ added the two cases at the end.
        bench's 45-minute bound stopped every corner in CI and the function rows stayed open.
      - blocks function
      - Trapezoidal steps at reltol=1e-3, compared with a gear run at reltol=1e-4; the bound set from
-       the slowest measured corner plus a third (114 min). The sequencer as XSPICE gates and an RC
+       the slowest measured corner plus a third (114 min, 145 min since the bias mirror was drawn). The sequencer as XSPICE gates and an RC
        stage-2 select delay were tried and dropped (design failures). A corner still takes 72 to 85
-       minutes with eight runs side by side, against the 30 aimed at.
+       minutes with eight runs side by side, and more in CI, against the 30 aimed at and the 60
+       allowed; this part stays open.
      - bench ``modulator`` at four corners, which prints run_minutes, points_per_cycle and
        iterations_per_point
    * - Whole-circuit run stops on 'timestep too small'

@@ -59,7 +59,7 @@ Whole circuit in that run, four corners side by side with the other benches:
 | ff_cold | 69.7 | 223.4 | 4.57 | 0 |
 
 Every corner takes more than the 30 minutes aimed at (77.8 at the slowest), within the bench's
-bound of 114. In that run the settle bench did not finish within signoff's 30 minutes at any
+bound then of 114 minutes. In that run the settle bench did not finish within signoff's 30 minutes at any
 corner, with the whole circuit beside it, so settling has no figure on the drawn core from CI.
 The comparator's offset, ota_psrr and the trim's mismatch rows ran over their 20 samples and
 passed. The planted faults were caught: the cascode-bias slip in the bias mirror fails ota_gain,
@@ -190,7 +190,8 @@ Every corner takes more than the 60 minutes allowed, against the 30 aimed at. Th
 `signoff sim signoff/savquad.toml modulator --corner tt -j 1` on commit 041af08, with four to six
 other runs beside it, took 77.6 minutes (205.7 points per cycle, 4.84 iterations per point, no
 segment stopped) and gave -9.3513 dBFS, agree_db 0.2345 and 2.2403 mW, the same as CI's run on
-a963b8f. The bench's bound is 114 minutes (the slowest plus a third). The run is slow because the
+a963b8f. In CI on 340c42a, with the bias mirror drawn, the runs went slower still, 9 to 16
+minutes a 64-cycle segment beside the other benches, so the bench's bound is now 145 minutes. The run is slow because the
 circuit holds about 1,020 MOS and every one of them is evaluated at every Newton iteration. Half of
 them are logic (clock generator 304, kit-cell sequencer 220, of which its five flip-flops are 160),
 and a third sit in the 32 bootstrapped switches (352), eight of which switch fixed levels (VCM).
@@ -303,7 +304,7 @@ On a fresh machine, from the project's root:
 
 | What | Command |
 |---|---|
-| whole modulator at tt, with its spectrum in doc/modulator_tt_spectrum.png (about 78 minutes, measured with other runs side by side; the bench's bound is 114) | `python3 -m pip install -r requirements.txt && make modulator` |
+| whole modulator at tt, with its spectrum in doc/modulator_tt_spectrum.png (about 78 minutes, measured with other runs side by side; the bench's bound is 145) | `python3 -m pip install -r requirements.txt && make modulator` |
 | tests (model, measurement code, logic) | `python3 -m pip install -r requirements.txt && make test` |
 | everything CI runs | `bash .ci/run` |
 
