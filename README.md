@@ -191,12 +191,13 @@ Every corner takes more than the 60 minutes allowed, against the 30 aimed at. Th
 other runs beside it, took 77.6 minutes (205.7 points per cycle, 4.84 iterations per point, no
 segment stopped) and gave -9.3513 dBFS, agree_db 0.2345 and 2.2403 mW, the same as CI's run on
 a963b8f. In CI on 340c42a, with the bias mirror drawn, the runs went slower still, 9 to 16
-minutes a 64-cycle segment beside the other benches, so the bench's bound is now 145 minutes. The run is slow because the
-circuit holds about 1,020 MOS and every one of them is evaluated at every Newton iteration. Half of
-them are logic (clock generator 304, kit-cell sequencer 220, of which its five flip-flops are 160),
-and a third sit in the 32 bootstrapped switches (352), eight of which switch fixed levels (VCM).
-The settings above are exhausted, so the next cuts are in the circuit: a leaner bootstrapped switch,
-a plain switch where the level is fixed, and the sequencer's flip-flops.
+minutes a 64-cycle segment beside the other benches, so the bench's bound is now 145 minutes.
+The run is slow because the circuit holds about 1,020 MOS and every one of them is evaluated at
+every Newton iteration. Half of them are logic (clock generator 304, kit-cell sequencer 220, of
+which its five flip-flops are 160), and a third sit in the 32 bootstrapped switches (352), eight
+of which switch a fixed level (VCM). None of the settings tried above cuts more than a few
+percent, so the next cuts must come from the circuit: a leaner bootstrapped switch, a plain switch
+where the level is fixed, and fewer devices in the sequencer's flip-flops.
 
 ## Layout
 
