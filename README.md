@@ -65,6 +65,16 @@ The comparator's offset, ota_psrr and the trim's mismatch rows ran over their 20
 passed. The planted faults were caught: the cascode-bias slip in the bias mirror fails ota_gain,
 the polarity slip fails logic_bench, and the comparator's missing latch via fails its LVS.
 
+The CI run on commit 340c42a (clean clone, empty HOME), with the bias mirror drawn as well, gave
+these whole-circuit figures before it ended (ss_cold was still running at cycle 576 after 100
+minutes when they were read). No segment stopped.
+
+| Corner | tone_dbfs | agree_db | power_mw | Minutes | Points per cycle | Iterations per point |
+|---|---|---|---|---|---|---|
+| tt | -9.3491 | 0.2323 | 2.2405 | 94.4 | 205.5 | 4.84 |
+| ss_hot | -9.2503 | 0.1335 | 1.9734 | 94.7 | 197.3 | 5.04 |
+| ff_cold | -9.4431 | 0.3263 | 2.5249 | 98.0 | 223.3 | 4.57 |
+
 The drawn blocks' own configurations, from the CI run on commit 340c42a (clean clone, empty HOME),
 on Magic's per-finger extractions:
 
