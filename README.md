@@ -290,7 +290,7 @@ CI prints it. In short:
 - The whole-circuit run: a run in one piece stops on 'timestep too small' at a few of stage 2's
   select edges, 4 to 7 ns into a cycle, at places that move with every change of settings (see
   Design failures). The cause is not found. The bench runs in segments and hands over past a stop,
-  so every corner runs through, but each corner takes 68 to 78 minutes in CI, against the 30
+  so every corner runs through, but each corner takes 94 to over 100 minutes in CI, against the 30
   aimed at and the 60 allowed.
 - Settling: the slowest large step takes 9.41 ns at ss_hot and 10.18 ns at ss_cold against 9 ns
   (7.01 ns at tt, 5.98 ns at ff_cold). After the P2 kick one cascode is cut off and its gate needs
