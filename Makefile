@@ -1,7 +1,7 @@
 # savquad build and checks
 PYTHON ?= python3
-# run_minutes of the modulator bench at tt (signoff sim, four to six runs side by side), see the README
-MODULATOR_MINUTES := 78
+# run_minutes of the modulator bench at tt (a hand run with two to six other runs side by side), see the README
+MODULATOR_MINUTES := 90
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out signoff/corners.toml signoff/savquad.limits.toml,$(CONFIGS))
 
@@ -65,7 +65,7 @@ modulator: all
 	$(PYTHON) tools/plot_spectrum.py build/signoff/savquad.sim.modulator doc/modulator_tt_spectrum.png
 
 # each block's short benches once at the crossings beyond CI's corners, outside CI
-CROSSING_BENCHES := ota_ac ota_loop comparator bootstrap clocks trim_match settle startup
+CROSSING_BENCHES := ota_ac ota_loop comparator bootstrap clocks trim_match settle_loop startup
 CROSSING_CORNERS := ss_cold_1v32,ff_hot_1v08,ss_hot_bcs,ff_cold_wcs
 crossings: all
 	@mkdir -p build/crossings

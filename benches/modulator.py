@@ -28,8 +28,11 @@ START = 5e-9
 # reset, which clears the integrators, is held until the bias lines have settled
 RELEASE = 32
 
-# trapezoidal steps at reltol=1e-3 kept the decisions of a gear run at reltol=1e-4 in a third of the time
-SETTINGS = "method=trap reltol=1e-3"
+# Trapezoidal steps at reltol=1e-3 kept the decisions of a gear run at reltol=1e-4 in a third of the
+# time, and a truncation tolerance of 15 saves a fifth more over the full record. A looser
+# tolerance stops more often, so the recovery segments after a stop run at the default one.
+SETTINGS = "method=trap reltol=1e-3 trtol=15"
+RECOVERY_SETTINGS = "method=trap reltol=1e-3"
 MAX_STEP = 0.5e-9
 
 # The run goes in segments, each started from every node's voltage at the end of the last. A run
@@ -101,6 +104,13 @@ write {folder}/state.raw
 SOURCES = {"vdda": "i(vdda)", "vddd": "i(vddd)", "vrefp": "i(vrefp)", "vrefn": "i(vrefn)", "vcm": "i(vcms)"}
 
 
+def segment_settings(level, settings, recovery_settings, max_step):
+    """Simulator options and largest step of a segment, normal at level 0 and after a stop above it."""
+    if level == 0:
+        return settings, max_step
+    return recovery_settings, max_step * RETRY_STEPS[level - 1]
+
+
 def cycle_start(cycle):
     return START + cycle * PERIOD
 
@@ -116,10 +126,15 @@ def tone_phase(offset):
     return 360.0 * ((TONE * (offset - START)) % 1.0)
 
 
+def supply_levels():
+    """Analog and digital supply of the corner that signoff gives."""
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    return vdd, float(os.environ.get("SIGNOFF_VDDD", vdd))
+
+
 def write_deck(folder, first, last, total, initial, settings, max_step):
     """Deck of cycles first to last - 1 in its own time, which starts at first * PERIOD."""
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
+    vdd, vddd = supply_levels()
     offset = first * PERIOD
     end = cycle_start(last) + 0.2e-9 if last == total else last * PERIOD
     release, release_end = cycle_start(RELEASE), cycle_start(RELEASE) + 100e-12
@@ -201,6 +216,7 @@ def main():
     parser.add_argument("--cycles", type=int, default=512, help="recorded cycles")
     parser.add_argument("--lead-in", type=int, default=96)
     parser.add_argument("--settings", default=SETTINGS, help="simulator options, for comparing settings")
+    parser.add_argument("--recovery-settings", default=RECOVERY_SETTINGS, help="simulator options after a stop")
     parser.add_argument("--max-step", type=float, default=MAX_STEP, help="largest time step in seconds")
     parser.add_argument("--segment", type=int, default=SEGMENT, help="cycles per segment")
     args = parser.parse_args()
@@ -209,8 +225,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     total = args.lead_in + args.cycles
 
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
+    vdd, vddd = supply_levels()
     if args.segment * PERIOD <= cycle_start(RELEASE) + 100e-12 and args.segment < total:
         sys.exit(f"the first segment must be longer than the {RELEASE} cycles held in reset")
     record_from, record_to = cycle_start(args.lead_in), cycle_start(total) + 0.2e-9
@@ -223,18 +238,18 @@ def main():
     first = 0
     while first < total:
         # normal segments at the full step; after a stop, a short one at the next shorter step
-        scale = 1.0 if level == 0 else RETRY_STEPS[level - 1]
+        settings, max_step = segment_settings(level, args.settings, args.recovery_settings, args.max_step)
         last = min(first + (args.segment if level == 0 else RECOVERY), total)
         if first == 0:
             last = min(args.segment, total)
         segment = folder / f"segment_{first:04d}"
-        text, run, reached = run_segment(segment, first, last, total, initial, args.settings, args.max_step * scale)
+        text, run, reached = run_segment(segment, first, last, total, initial, settings, max_step)
         counts = measure.read_counts(text, {"points": "Transient timepoints", "iterations": "Transient iterations"})
         for key in effort:
             effort[key] += counts[key]
         if reached < last:
             stops += 1
-            print(f"segment from cycle {first} stopped with a largest step of {args.max_step * scale * 1e9:.2f} ns; "
+            print(f"segment from cycle {first} stopped with a largest step of {max_step * 1e9:.2f} ns; "
                   f"kept up to cycle {reached}", file=sys.stderr, flush=True)
             if run is None:
                 level += 1

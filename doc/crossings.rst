@@ -17,15 +17,20 @@ ff_cold_wcs     ff      1.32       -40 C   wcs
 =============== ======= ========== ======= =========================================
 
 Both supplies (VDDA and VDDD) move together, as at CI's corners. ``make crossings`` runs the
-benches ota_ac, ota_loop, comparator, bootstrap, clocks, trim_match, settle and startup, each as::
+benches ota_ac, ota_loop, comparator, bootstrap, clocks, trim_match, settle_loop and startup, each
+as::
 
     signoff sim signoff/crossings/crossings.toml BENCH \
         --corner ss_cold_1v32,ff_hot_1v08,ss_hot_bcs,ff_cold_wcs --samples 0
 
-and keeps the output in ``build/crossings/BENCH.log``. Mismatch samples are left out there. The
+and keeps the output in ``build/crossings/BENCH.log``. Mismatch samples are left out there.
+settle_loop is the whole-loop settling bench (benches/settle.sp), which CI's configuration has
+given up for the first integrator's own bench. That bench times its controls from the digital
+supply as the process corner sets it, which a crossing at another supply does not hold. The
 figures below come from one such run of the schematic with estimated wire loads, made after the
 bias replica's regulator was narrowed and the trim bench moved to charge steps, with four
-whole-circuit runs side by side. The first such run, before those two changes, missed three rows
+whole-circuit runs side by side, and their settling figures with the whole-loop bench under its
+earlier name, settle. The first such run, before those two changes, missed three rows
 (see Misses).
 
 Results

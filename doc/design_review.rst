@@ -101,9 +101,12 @@ added the two cases at the end.
      - blocks function
      - Trapezoidal steps at reltol=1e-3, compared with a gear run at reltol=1e-4; the bound set from
        the slowest measured corner plus a third (114 min, 145 min since the bias mirror was drawn). The sequencer as XSPICE gates and an RC
-       stage-2 select delay were tried and dropped (design failures). A corner still takes 72 to 85
-       minutes with eight runs side by side, and more in CI, against the 30 aimed at and the 60
-       allowed; this part stays open.
+       stage-2 select delay were tried and dropped (design failures). A truncation tolerance of 15
+       saved about a fifth over the full record at tt (tone 0.015 dB from the former setting), with
+       the recovery segments after a stop at the former setting. Keeping CI's simulations to the
+       machine's cores was tried and dropped: spread out, the other benches slowed every segment.
+       A corner still takes more than the 60 minutes allowed in CI (README, run time); this part
+       stays open.
      - bench ``modulator`` at four corners, which prints run_minutes, points_per_cycle and
        iterations_per_point
    * - Whole-circuit run stops on 'timestep too small'

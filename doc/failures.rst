@@ -292,3 +292,11 @@ Whole circuit with Magic's extraction
    two runs made the same decisions up to cycle 59 and parted at cycle 60. The project's own
    extraction (``scripts/merge_fingers.py``) merges the fingers of each device, and the whole
    circuit runs on it.
+
+Truncation tolerance of 30 stopped every ten cycles
+   With trtol=30 on the trapezoidal steps (the default is 7) a 24-cycle run had taken 40% less
+   time, so a whole run at tt was tried. It stopped five times in its first 84 cycles (during
+   reset, then in cycles 41, 56, 68 and 80), each stop costing a recovery segment at a shorter
+   step, and took 14.5 minutes to cycle 84 where the bench's setting took 10.4 minutes for 64
+   cycles beside it. It was stopped there. trtol=15 stops less often and is the bench's setting
+   now.

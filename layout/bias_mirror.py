@@ -94,22 +94,8 @@ def mim(cell, name, side, x, y):
     kit.place(cell, device, x, y)
 
 
-class Mos:
-    """A placed kit MOS: S/D strip centres, gate spans and active edges in the parent's frame."""
-
-    def __init__(self, cell, kind, w, l, ng, x, y):
-        name = f"{kind}_{w}_{l}_{ng}".replace(".", "p")
-        self.device = kit.pcell(kind, name, w=f"{w}u", l=f"{l}u", ng=ng)
-        kit.place(cell, self.device, x, y)
-        self.cell = cell
-        self.y0, self.y1 = y, round(y + w / ng, 3)
-        strips = sorted({round((a[0] + b[0]) / 2, 3) for a, b in kit.shapes(self.device, "Metal1")})
-        gates = sorted({(round(a[0], 3), round(b[0], 3)) for a, b in kit.shapes(self.device, "GatPoly")})
-        self.strips = [round(x + s, 3) for s in strips]
-        self.gates = [(round(x + a, 3), round(x + b, 3)) for a, b in gates]
-        self.x0 = x
-        self.x1 = round(x + max(b[0] for a, b in kit.shapes(self.device, "Activ")), 3)
-        assert len(self.strips) == ng + 1 and len(self.gates) == ng, name
+class Mos(kit.PlacedMos):
+    """A placed kit MOS with the mirror's own gate buses."""
 
     def bus(self, side, x0, x1, contacts=(), bar=False):
         """Poly bus 0.40 to 0.70 um beyond one active edge, a stub from every finger, contacts at x."""
@@ -118,13 +104,13 @@ class Mos:
         else:
             b0, b1, edge = self.y0 - 0.70, self.y0 - 0.40, self.y0 - 0.18
         for g0, g1 in self.gates:
-            box(self.cell, "GatPoly", g0, min(edge, b0), g1, max(edge, b1))
-        box(self.cell, "GatPoly", x0, b0, x1, b1)
+            box(self.parent, "GatPoly", g0, min(edge, b0), g1, max(edge, b1))
+        box(self.parent, "GatPoly", x0, b0, x1, b1)
         y = (b0 + b1) / 2
         for x in contacts:
-            contact(self.cell, x, y)
+            contact(self.parent, x, y)
         if bar:
-            box(self.cell, "Metal1", x0 + 0.02, b0 + 0.02, x1 - 0.02, b1 - 0.02)
+            box(self.parent, "Metal1", x0 + 0.02, b0 + 0.02, x1 - 0.02, b1 - 0.02)
         return y
 
 

@@ -182,3 +182,22 @@ def stack(cell, x, y, lower, upper, size=0.40):
         box(cell, METALS[level], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
     for level in range(first, last):
         cuts(cell, VIAS[level], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+class PlacedMos:
+    """A kit MOS placed in a parent: S/D strip centres, gate spans and active edges in its frame."""
+
+    def __init__(self, parent, kind, w, l, ng, x, y):
+        name = f"{kind}_{w}_{l}_{ng}".replace(".", "p")
+        self.device = pcell(kind, name, w=f"{w}u", l=f"{l}u", ng=ng)
+        place(parent, self.device, x, y)
+        self.parent = parent
+        self.wf = round(w / ng, 3)
+        self.x0, self.y0 = x, y
+        self.y1 = round(y + self.wf, 3)
+        strips = sorted({round((a[0] + b[0]) / 2, 3) for a, b in shapes(self.device, "Metal1")})
+        gates = sorted({(round(a[0], 3), round(b[0], 3)) for a, b in shapes(self.device, "GatPoly")})
+        self.strips = [round(x + s, 3) for s in strips]
+        self.gates = [(round(x + a, 3), round(x + b, 3)) for a, b in gates]
+        self.x1 = round(x + max(b[0] for a, b in shapes(self.device, "Activ")), 3)
+        assert len(self.strips) == ng + 1 and len(self.gates) == ng, name

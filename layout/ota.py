@@ -17,22 +17,8 @@ BUS = (0.40, 0.70)      # gate bus poly, from the active edge
 BAR = (0.42, 0.68)      # its Metal1 bar
 
 
-class Mos:
-    """A placed kit MOS: S/D strip centres, gate spans and active box in the parent's frame."""
-
-    def __init__(self, parent, kind, w, l, ng, x, y):
-        name = f"{kind}_{w}_{l}_{ng}".replace(".", "p")
-        self.cell = kit.pcell(kind, name, w=f"{w}u", l=f"{l}u", ng=ng)
-        kit.place(parent, self.cell, x, y)
-        self.parent = parent
-        self.wf = round(w / ng, 3)
-        self.x0, self.y0 = x, y
-        self.y1 = round(y + self.wf, 3)
-        strips = sorted({round((a[0] + b[0]) / 2, 3) for a, b in kit.shapes(self.cell, "Metal1")})
-        gates = sorted({(round(a[0], 3), round(b[0], 3)) for a, b in kit.shapes(self.cell, "GatPoly")})
-        self.strips = [round(x + s, 3) for s in strips]
-        self.gates = [(round(x + a, 3), round(x + b, 3)) for a, b in gates]
-        assert len(self.strips) == ng + 1 and len(self.gates) == ng, name
+class Mos(kit.PlacedMos):
+    """A placed kit MOS with the OTA's own S/D bars and gate buses."""
 
     def sd(self, strips, y0, y1, left=None, right=None):
         """Metal1 pads and Via1 on the given strips between y0 and y1, under one Metal2 bar."""

@@ -34,12 +34,16 @@ def read_raw(path):
     return [name for _, name, _ in listed], [kind for _, _, kind in listed], table
 
 
+def clamp_to_end(instant, times):
+    """The instant, or the run's last time where it lies within rounding of it."""
+    # the run's last point carries the rounding of its stop time
+    return times[-1] if abs(instant - times[-1]) < 1e-15 else instant
+
+
 def values_at(names, table, instant):
     """Every vector of a raw table at one instant, linear between the points around it."""
     times = table[:, names.index("time")]
-    # the run's last point carries the rounding of its stop time
-    if abs(instant - times[-1]) < 1e-15:
-        instant = times[-1]
+    instant = clamp_to_end(instant, times)
     if not times[0] <= instant <= times[-1]:
         raise ValueError(f"{instant:.6e} s lies outside the run ({times[0]:.6e} to {times[-1]:.6e} s)")
     after = min(int(np.searchsorted(times, instant)), len(times) - 1)
@@ -52,9 +56,7 @@ def values_at(names, table, instant):
 
 def integral(times, values, low, high):
     """Trapezoidal integral of a sampled waveform from low to high, both within its times."""
-    # the run's last point carries the rounding of its stop time
-    if abs(high - times[-1]) < 1e-15:
-        high = min(high, times[-1])
+    high = min(high, clamp_to_end(high, times))
     if not times[0] <= low <= high <= times[-1]:
         raise ValueError(f"the window {low:.6e} to {high:.6e} s lies outside the waveform")
     inside = (times > low) & (times < high)

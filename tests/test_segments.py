@@ -92,3 +92,44 @@ def test_a_whole_segment_without_its_raw_file_fails(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, None, "Transient timepoints = 10\n")
     with pytest.raises(ValueError):
         bench.run_segment(tmp_path / "s", 64, 128, 608, "", "method=trap", 0.5e-9)
+
+
+def test_only_segments_after_a_stop_take_the_recovery_settings_and_a_shorter_step():
+    assert bench.segment_settings(0, "normal", "recovery", 0.5e-9) == ("normal", 0.5e-9)
+    for level, scale in enumerate(bench.RETRY_STEPS, start=1):
+        settings, step = bench.segment_settings(level, "normal", "recovery", 0.5e-9)
+        assert settings == "recovery" and step == pytest.approx(0.5e-9 * scale)
+    assert bench.RECOVERY_SETTINGS != bench.SETTINGS
+
+
+def test_the_bench_runs_whole_on_a_stand_in_for_ngspice(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    vectors = ["v(dout)", "v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.v2p)", "v(xdut.v2n)",
+               "i(vdda)", "i(vddd)", "i(vrefp)", "i(vrefn)", "i(vcms)"]
+
+    def run(command, stdout, stderr, cwd):
+        stdout.write("Transient timepoints = 100\nTransient iterations = 400\n")
+        deck = (Path(cwd) / "modulator.sp").read_text()
+        length = float(deck.split("\ntran 0.1n ")[1].split()[0])
+        times = np.linspace(0, length, 4000)
+        # DOUT high in even cycles, low in odd ones
+        dout = np.where(np.floor((times - bench.START) / bench.PERIOD) % 2 == 0, 1.2, 0.0)
+        rows = np.column_stack([times, dout] + [0.1 + 0 * times] * 4 + [-1e-3 + 0 * times] * 5)
+        names = "".join(f"\t{k + 1}\t{name}\t{'voltage' if name[0] == 'v' else 'current'}\n"
+                        for k, name in enumerate(vectors))
+        header = ("Title: fake\nPlotname: Transient Analysis\nFlags: real\n"
+                  f"No. Variables: {len(vectors) + 1}\nNo. Points: {len(times)}\n"
+                  f"Variables:\n\t0\ttime\ttime\n{names}Binary:\n")
+        (Path(cwd) / "state.raw").write_bytes(header.encode() + rows.astype("<f8").tobytes())
+        return type("Done", (), {"returncode": 0})()
+
+    monkeypatch.setattr(bench.subprocess, "run", run)
+    monkeypatch.setattr(bench.sys, "argv", ["modulator.py", "--lead-in", "40", "--cycles", "88"])
+    bench.main()
+    printed = capsys.readouterr().out
+    for figure in ("tone_dbfs", "agree_db", "power_mw", "run_minutes", "points_per_cycle", "segment_stops"):
+        assert f"\n{figure} = " in "\n" + printed
+    assert "segment_stops = 0" in printed and "points_per_cycle = 1.6" in printed

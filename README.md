@@ -75,8 +75,26 @@ minutes when they were read). No segment stopped.
 | ss_hot | -9.2503 | 0.1335 | 1.9734 | 94.7 | 197.3 | 5.04 |
 | ff_cold | -9.4431 | 0.3263 | 2.5249 | 98.0 | 223.3 | 4.57 |
 
+The CI run on commit 6bd0717 (clean clone, empty HOME) had the bench at trtol=15 and the
+simulations kept to the cores (the drawn blocks' configurations one after another, see Run time).
+It had not ended after 136 minutes, over the 100 that CI should keep to and the 120 it allows
+(the last of the other benches, sign at tt, was still running), so the scheduling is back to the
+one before. Its whole-circuit figures:
+
+| Corner | tone_dbfs | agree_db | power_mw | Minutes | Points per cycle | Iterations per point | Segments stopped |
+|---|---|---|---|---|---|---|---|
+| tt | -9.3332 | 0.2164 | 2.2427 | 103.2 | 137.3 | 6.67 | 2 |
+| ss_hot | -9.2214 | 0.1047 | 1.9743 | 101.2 | 125.0 | 7.90 | 4 |
+| ss_cold | -9.1536 | 0.0368 | 1.9787 | 111.3 | 130.4 | 9.52 | 6 |
+| ff_cold | -9.4324 | 0.3156 | 2.5292 | 101.5 | 147.6 | 5.90 | 2 |
+
+At tt, ss_hot and ff_cold the tone moved by at most 0.029 dB from the run on 340c42a. Every stop
+was passed, once (ss_cold, cycle 379) only by the second recovery step of 0.3 ns. The same run read settling on the first integrator's own bench with the merged
+extraction at 7.65, 9.29, 9.82 and 5.61 ns (tt, ss_hot, ss_cold, ff_cold), so the slow corners
+still miss 9 ns.
+
 The drawn blocks' own configurations, from the CI run on commit 340c42a (clean clone, empty HOME),
-on Magic's per-finger extractions:
+on Magic's per-finger extractions; the run on 6bd0717 gave the same figures and verdicts:
 
 | Configuration | Row | tt | ss_hot | ss_cold | ff_cold | Limit | Verdict |
 |---|---|---|---|---|---|---|---|
@@ -190,6 +208,10 @@ steps below were each compared on the same circuit at tt.
 | segments of 64 cycles, each started from the last one's node voltages, a stopped one run again with a shorter step | 608-cycle runs at all four corners, table above; a 64-cycle run at tt restarted after cycle 36 | every corner ran through, with three segments run again; the restart kept all 28 following decisions, stage 1 within 0.24 mV and stage 2 within 0.91 mV of the run in one piece; over the full record at tt the tone (-9.4125 dBFS) and agree_db (0.2957) lie 0.010 dB from a tighter run (reltol=1e-4 with the shunt, 680 points a cycle: -9.4223 dBFS, agree_db 0.3055, 167 min) and 0.006 dB from the gear run |
 | largest step 1 ns instead of 0.5 ns (dropped) | 24 cycles at tt from cycle 64 of a whole run, three runs side by side: 4,818 time points and 23,803 iterations in 161 s against 4,999 and 24,235 in 171 s | 6% saved; half of each cycle's points fall within 2.5 ns of the CLK edges and only about 30 are set by the largest step, so the step is not the lever |
 | a stopped segment hands over at its last cycle boundary, and only a four-cycle recovery segment takes the shorter step | replaces the rerun of the whole segment, which cost 7 to 8 minutes each at the slow corners; CI's run on a963b8f ran three segments again (two at ss_hot, one at ss_cold) | tested with a stand-in for ngspice (tests/test_segments.py); no segment stopped in the runs made since, so the saving is not yet measured on a whole run |
+| truncation tolerance trtol=15 on the trapezoidal steps (the default is 7) | 608 cycles at tt, three to seven runs side by side: 90.1 min, 137.0 points and 7.43 iterations per point a cycle, five segments stopped; -9.3339 dBFS, agree_db 0.2171, 2.2427 mW. The bench's former setting beside it took 92.5 min for the first 512 cycles, and CI's run of the same circuit at that setting gave -9.3491 dBFS, agree_db 0.2323, 2.2405 mW. 24 cycles from cycle 64, from the same node voltages and side by side with the runs above: 3,285 points and 19,860 iterations in 233 s against 4,951 and 24,237 in 282 s, all 23 decisions equal. A run at reltol=1e-4 from there (15,853 points, 669 s) parted from both after cycle 81, where stage 2 sat within 1.4 mV of zero; up to there trtol=15 kept stage 1 within 2.5 mV and stage 2 within 6.2 mV of it at every cycle end, where the former setting kept 0.65 and 1.4 mV | about 20% saved, and the tone 0.015 dB from the tighter run; the stops became more frequent (none at the former setting), so the recovery segments after a stop run at the former setting |
+| trtol=30 (dropped) | 608-cycle run at tt | stopped five times in its first 84 cycles and took 14.5 min to cycle 84, where the former setting took 10.4 min for 64 cycles beside it |
+| Newton limit itl4=5 with trtol=15 (dropped) | the same 24 cycles | the same 3,285 points and 19,860 iterations as without it |
+| the drawn blocks' configurations one after another on two cores and the models configuration on six, so that no more simulations ran than cores (dropped) | CI's run on 6bd0717: the 64-cycle segments took 10.5 to 11 minutes from first to last, and ss_cold needed 111.3 minutes; the whole run had not ended after 136 minutes | slower: before, up to 14 simulations shared the 8 cores for the first 40 minutes but the whole-circuit runs then had the machine nearly to themselves (7 to 10 minute segments); spread out, the other benches slowed every segment. Each run waits on memory as well as on its core, so the total work beside the whole-circuit runs counts, not their number |
 
 The 64-cycle comparisons ran with other simulations side by side on this 8-core machine, so their
 minutes are only comparable with each other. The 608-cycle runs of the lower rows were made by
@@ -202,11 +224,16 @@ other runs beside it, took 77.6 minutes (205.7 points per cycle, 4.84 iterations
 segment stopped) and gave -9.3513 dBFS, agree_db 0.2345 and 2.2403 mW, the same as CI's run on
 a963b8f. In CI on 340c42a, with the bias mirror drawn, the runs went slower still, 9 to 16
 minutes a 64-cycle segment beside the other benches, so the bench's bound is now 145 minutes.
+In CI on 6bd0717, at trtol=15 and with the other benches spread over the whole run, every segment
+took 10.5 to 11 minutes and the corners 101 to 111 minutes. The 24-cycle runs above
+spent 9.7 ms loading the matrix per Newton iteration (235 s of 267 s), about 9.5 us for each of
+the 1,020 MOS, with six other runs beside them, against about 4 us for a run alone measured
+earlier, so the load beside the whole circuit sets much of its pace.
 The run is slow because the circuit holds about 1,020 MOS and every one of them is evaluated at
 every Newton iteration. Half of them are logic (clock generator 304, kit-cell sequencer 220, of
 which its five flip-flops are 160), and a third sit in the 32 bootstrapped switches (352), eight
-of which switch a fixed level (VCM). None of the settings tried above cuts more than a few
-percent, so the next cuts must come from the circuit: a leaner bootstrapped switch, a plain switch
+of which switch a fixed level (VCM). No setting tried above cuts more than a fifth, so the next
+cuts must come from the circuit: a leaner bootstrapped switch, a plain switch
 where the level is fixed, and fewer devices in the sequencer's flip-flops.
 
 ## Layout
@@ -229,10 +256,14 @@ inverters make the controls, driven by sources timed from the clocks bench's dec
 supply (benches/settle_stage1_sources.py writes them), and the DAC takes the loop model's
 decisions from the release of reset. `signoff sim signoff/stage1_network.toml settle` read
 7.51 ns at tt, 9.82 ns at ss_hot, 9.75 ns at ss_cold and 6.95 ns at ff_cold, in 17 to 19 minutes a
-corner with two runs side by side, so the slow corners still miss 9 ns. At tt the whole-loop bench
-of signoff/savquad.toml reads 7.67 ns on the merged extraction. The model's decisions differ from
-the circuit's in a few cycles (38, 42, 44, 57 and 69 at tt), so the two benches time their largest
-steps in different cycles.
+corner with two runs side by side, so the slow corners still miss 9 ns. signoff/savquad.toml now
+judges its settling row on the same bench with the network's merged extraction (7.65 ns at tt,
+`signoff sim signoff/savquad.toml settle --corner tt`), because the whole-loop bench
+(benches/settle.sp, 7.67 ns at tt) ran into its 30 minutes at every corner in CI beside the
+whole-circuit runs. The whole-loop bench still runs in `make crossings`, whose corners do not move
+the digital supply with the process, as the block bench's timing table assumes. The model's
+decisions differ from the circuit's in a few cycles (38, 42, 44, 57 and 69 at tt), so the two
+benches time their largest steps in different cycles.
 
 | Block | Size (um) | Area (um2) | Schematic MOS (fingers) | Magic's extraction | Merged | Matching |
 |---|---|---|---|---|---|---|
@@ -290,8 +321,12 @@ CI prints it. In short:
 - The whole-circuit run: a run in one piece stops on 'timestep too small' at a few of stage 2's
   select edges, 4 to 7 ns into a cycle, at places that move with every change of settings (see
   Design failures). The cause is not found. The bench runs in segments and hands over past a stop,
-  so every corner runs through, but each corner takes 94 to over 100 minutes in CI, against the 30
-  aimed at and the 60 allowed.
+  so every corner runs through, but each corner took 101 to 111 minutes in CI on 6bd0717
+  (94 to over 100 on 340c42a), against the 30 aimed at and the 60 allowed. trtol=15 saved about a
+  fifth in runs side by side, but in CI the other benches beside the whole-circuit runs set their
+  pace, since every simulation here waits on memory as well as on its core. The next cuts must
+  come from the circuit (a leaner bootstrapped switch, plain switches at fixed levels, fewer
+  flip-flop devices) and from the work that CI runs beside the whole circuit.
 - Settling: the slowest large step takes 9.41 ns at ss_hot and 10.18 ns at ss_cold against 9 ns
   (7.01 ns at tt, 5.98 ns at ff_cold). After the P2 kick one cascode is cut off and its gate needs
   about 5 ns to return at the slow corners, and the summing-node common mode then drifts to the
@@ -315,7 +350,7 @@ On a fresh machine, from the project's root:
 
 | What | Command |
 |---|---|
-| whole modulator at tt, with its spectrum in doc/modulator_tt_spectrum.png (about 78 minutes, measured with other runs side by side; the bench's bound is 145) | `python3 -m pip install -r requirements.txt && make modulator` |
+| whole modulator at tt, with its spectrum in doc/modulator_tt_spectrum.png (about 90 minutes, measured with two to six other runs side by side; the bench's bound is 145) | `python3 -m pip install -r requirements.txt && make modulator` |
 | tests (model, measurement code, logic) | `python3 -m pip install -r requirements.txt && make test` |
 | everything CI runs | `bash .ci/run` |
 
