@@ -7,7 +7,7 @@ SIGNOFF_CONFIGS := $(filter-out signoff/corners.toml signoff/savquad.limits.toml
 
 DRAWN := ota comparator stage1_network bias_mirror
 
-.PHONY: all gmid sequencer layout extract layout_png test unit logic modulator crossings signoff lock clean
+.PHONY: all gmid sequencer layout extract layout_png test unit logic flow cases modulator crossings signoff lock clean
 
 all: gmid sequencer layout extract
 
@@ -52,6 +52,14 @@ unit:
 
 logic: sequencer
 	bash benches/logic.sh
+
+# digital top through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	bash benches/flow.sh
+
+# stimulus and expected words of the down-converter testbench
+cases:
+	$(PYTHON) tools/logic_cases.py
 
 # whole modulator at the typical corner, with its spectrum
 modulator: all

@@ -12,6 +12,7 @@ import numpy as np
 
 FS = 42.8e6
 VREF = 0.6
+RIPPLE_FREQUENCY = 10.75e6
 
 
 def polarity(cycle):
@@ -29,6 +30,8 @@ class Stage:
     ratio: tuple = (1.0, 1.0)        # Ci nominal over Ci actual, capacitors A and B
     settle: float = 0.0              # residue of each transfer left unsettled
     swap_error: float = 0.0          # residue of the output step at a capacitor swap
+    noise: float = 0.0               # sampled noise per transfer, rms at the stage's input
+    summing: float = 0.0             # capacitance on the summing node in P2 over Ci, for OTA input errors
 
 
 @dataclass
@@ -38,23 +41,46 @@ class Loop:
     comparator_noise: float = 0.0    # rms, relative to VREF
     comparator_offset: float = 0.0
     comparator_sign: float = 1.0     # +1 for the crossed comparator of the plan, -1 uncrossed
+    jitter: float = 0.0              # input sampling edge, rms seconds
+    ripple: float = 0.0              # peak differential error at each OTA input from supply ripple
+    ripple_frequency: float = RIPPLE_FREQUENCY
 
 
-def run(loop, x, noise1=None, noise2=None, seed=1):
+def run(loop, x, noise1=None, noise2=None, seed=1, slope=None):
     """Run the loop on the input samples x (relative to VREF).
 
-    noise1 and noise2 are sampled noise added to each stage's transfer (relative to VREF).
+    noise1 and noise2 are sampled noise added to each stage's transfer (relative to VREF), on top
+    of the stages' own noise terms. slope is the input's derivative at each sampling edge (per
+    second), needed when the loop has jitter. Every random term has its own stream from seed.
     Returns the decisions y and the stage outputs seen in P1 (v1, v2).
     """
     cycles = len(x)
-    rng = np.random.default_rng(seed)
-    n1 = np.zeros(cycles) if noise1 is None else noise1
-    n2 = np.zeros(cycles) if noise2 is None else noise2
+    first, second = loop.stage1, loop.stage2
+    n1 = np.zeros(cycles) if noise1 is None else np.array(noise1, float)
+    n2 = np.zeros(cycles) if noise2 is None else np.array(noise2, float)
+
+    # The comparator draws from seed itself and every other term from its own [seed, k] stream,
+    # so switching one term on leaves the draws of the others alone.
+    comparator = loop.comparator_noise * np.random.default_rng(seed).standard_normal(cycles)
+    if first.noise:
+        n1 += first.gain * first.noise * np.random.default_rng([seed, 1]).standard_normal(cycles)
+    if second.noise:
+        n2 += second.gain * second.noise * np.random.default_rng([seed, 2]).standard_normal(cycles)
+    x = np.asarray(x, float)
+    if loop.jitter:
+        if slope is None or len(slope) != cycles:
+            raise ValueError("jitter needs the input's slope at every sampling edge")
+        x = x + np.asarray(slope, float) * loop.jitter * np.random.default_rng([seed, 3]).standard_normal(cycles)
+
+    # supply ripple at the OTA inputs, read at the end of P2
+    ripple = loop.ripple * np.sin(2 * np.pi * loop.ripple_frequency / FS * (np.arange(cycles) + 1))
+    n1 -= first.summing * ripple
+    n2 -= second.summing * ripple
+
     s1, s2 = [0.0, 0.0], [0.0, 0.0]
     y = np.ones(cycles + 2)
     v1_out, v2_out = np.zeros(cycles), np.zeros(cycles)
     out1_last = out2_last = 0.0
-    first, second = loop.stage1, loop.stage2
     for n in range(cycles):
         k, sign = n % 2, polarity(n)
 
@@ -74,6 +100,6 @@ def run(loop, x, noise1=None, noise2=None, seed=1):
         out1_last, out2_last = out1, out2
 
         # strobe: crossed inputs read -out2, which is the next use's state
-        decision = -loop.comparator_sign * out2 + loop.comparator_offset + loop.comparator_noise * rng.standard_normal()
+        decision = -loop.comparator_sign * out2 + loop.comparator_offset + comparator[n]
         y[n + 2] = 1.0 if decision > 0 else -1.0
     return y[:cycles], v1_out, v2_out

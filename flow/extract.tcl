@@ -1,0 +1,5 @@
+# Parasitics of the routed layout with the kit's OpenRCX rules
+read_db $::env(ROUTED_ODB)
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(RCX_RULES_FILE)
+write_spef $::env(ROUTED_SPEF)

@@ -1,0 +1,7 @@
+# Port delays against the built tree, then the timing repair held back from CTS
+set ::clock_tree_built 1
+source $::env(LOGIC_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose

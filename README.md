@@ -313,6 +313,51 @@ faster. Gain, the decisions of the 64-cycle runs up to cycle 59 and the power (2
 2.230 mW) agree. The merged figures come from a run on another tree whose extracted OTA and
 comparator are identical, line for line, to the committed ones.
 
+## Logic
+
+The digital top, savquad_logic, holds the sequencer, a decimating I/Q down-converter of its
+decisions and the trim register, all clocked by P1 at 42.8 MHz. The down-converter takes DOUT as
++1 when high and -1 when low and mixes it with the fs/4 sequences, I = DOUT (1, 0, -1, 0) and
+Q = -DOUT (0, 1, 0, -1), so an IF of 10.7 MHz + f appears at +f in I + jQ. Each of I and Q then
+goes through a third-order CIC decimator by 64 with a gain of 262144, which gives a word pair
+every 64 cycles (668.75 kHz). The trim register loads TRIM_IN while RST_N is low and holds it
+otherwise. The whole-circuit run holds only the sequencer, the part of the logic that acts on the
+loop; the trim code is a static level there.
+
+| Port | Direction | Bits | Function |
+|---|---|---|---|
+| P1 | in | 1 | clock, 42.8 MHz, from the clock generator |
+| RST_N | in | 1 | synchronous reset, active low |
+| COMP | in | 1 | comparator decision, taken on P1 falling |
+| TRIM_IN | in | 5 | trim code, loaded while RST_N is low |
+| SEL | out | 1 | capacitor select, toggles on P1 rising |
+| PA_POL, PB_POL | out | 1 each | polarity of capacitors A and B, toggles on P1 falling in the capacitor's idle cycles |
+| Y | out | 1 | decision to the DAC (DOUT) |
+| I_DATA, Q_DATA | out | 20 each | I and Q words in two's complement, updated on the P1 rising edge that raises IQ_VALID and held for 64 cycles |
+| IQ_VALID | out | 1 | high for one P1 cycle after each new word pair |
+| TRIM | out | 5 | trim code of stage 1's capacitor B |
+
+The logic bench (`make logic`) checks the RTL of the sequencer and of the top against their
+references, and the synthesised gates of both from power-up. The down-converter's expected words
+come from the loop model and a bit-exact Python reference of the mixer and CIC
+(model/downconverter.py), written into tests/cases/ by tools/logic_cases.py (`make cases`).
+`make flow` takes the top through the kit's stock OpenROAD flow on sg13g2_stdcell and times the
+routed design on its own extraction at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+libraries with a 5% derate. A run on this machine beside other simulations (3,305 cells, 299
+flip-flops, 46% utilisation) gave a worst setup slack of 2.45 ns (slow), a worst hold slack of
+0.115 ns (fast) and no routing or electrical violation. The SDC charges every half-period path of
+the sequencer's falling-edge flip-flops 2.5 ns for the duty cycle of CLK and the non-overlap gap,
+and gives SEL, Y and the polarity bits 3 ns to reach the clock generator.
+
+## Model
+
+The loop model, its block parameters, its figures and the trim search are described in
+doc/model.rst. The trim sets the five bits from the most significant down on the sign of the
+image's in-phase component against the tone in x - y. With +0.5% and -0.5% put between CiA and
+CiB, it lands on codes 4 and 27 (4.37 and 27.63 exact) and the image falls from -80.4 and -80.3
+dBc to -92.1 and -92.2 dBc (tests/test_trim.py, on otherwise ideal blocks). The same search with
+its reference taken from the DOUT tone ends 12 to 15 LSB off, and a test keeps that case.
+
 ## What is open
 
 `signoff/pending` lists every row, cell and fault that fails or is not built, each with its reason;
@@ -338,7 +383,8 @@ CI prints it. In short:
   Crossings, Results). Settling misses there too (10.47 ns at ss, -40 C, 1.32 V); every other row
   holds. The OTA's output common mode at ff, 85 C, 1.08 V and the trim bits at two crossings,
   missed in the first such run, are mended and kept as rows in CI.
-- No model bench reading block parameters, no trim search, no I/Q down-converter and no flow.
+- The model does not yet read its parameters from block benches, so sndr, image_trimmed and the
+  trim's coverage wait for the model bench, and the second planted circuit fault with it.
 
 ## Use
 
@@ -365,12 +411,13 @@ outside CI.
 | Folder | Contents |
 |---|---|
 | spice/ | one SPICE subcircuit per block; integrator1, integrator2 and savquad are wrappers included by decks |
-| rtl/ | the sequencer in SystemVerilog |
+| rtl/ | the sequencer, the I/Q down-converter, the trim register and their top in SystemVerilog |
 | benches/ | ngspice decks and command benches |
-| model/ | the loop's difference equations and the measurement code |
+| model/ | the loop's difference equations, its parameters, figures and trim search, the down-converter's reference and the measurement code |
 | layout/ | one gdstk script per drawn block, the bootstrapped switch's subcell and the kit's PCells through KLayout |
-| scripts/ | sequencer synthesis and netlist, finger merging of the extracted netlists |
+| scripts/ | synthesis of the sequencer and of the logic top, finger merging of the extracted netlists |
 | tools/ | gm/ID sweep, image-phase study, spectrum plot, layout pictures |
+| flow/ | the OpenROAD flow's configuration, SDC and hooks for the logic top |
 | signoff/ | the models configuration, one analog configuration per drawn block, the locked corners and limits, and the pending list |
-| tests/ | unit tests, logic benches, planted faults |
+| tests/ | unit tests, logic benches and their case files, planted faults |
 | doc/ | design review, design failures, crossings, recorded attempts, spectrum plot, layout pictures |
