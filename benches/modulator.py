@@ -1,10 +1,13 @@
 """Whole savquad on transistors: 96 lead-in and 512 recorded cycles with a 0.35 FS tone, then the model
-on the same cycles from the same start. Prints tone_dbfs, agree_db and power_mw."""
+on the same cycles from the same start, on the block parameters of the same corner. Prints tone_dbfs,
+agree_db and power_mw."""
 
 import argparse
+import importlib.util
 import os
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -14,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 import loop  # noqa: E402
+import parameters as blocks  # noqa: E402
 import measure  # noqa: E402
 import spectrum  # noqa: E402
 
@@ -104,6 +108,28 @@ write {folder}/state.raw
 SOURCES = {"vdda": "i(vdda)", "vddd": "i(vddd)", "vrefp": "i(vrefp)", "vrefn": "i(vrefn)", "vcm": "i(vcms)"}
 
 
+def model_bench():
+    """benches/model.py, whose block simulations give the model its parameters at this corner."""
+    spec = importlib.util.spec_from_file_location("model_bench", Path(__file__).resolve().parent / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+class BlockRuns(threading.Thread):
+    """The model bench's block simulations, run beside the whole circuit on a core of their own."""
+
+    def __init__(self, folder):
+        super().__init__(daemon=True)
+        self.folder, self.block, self.error = folder, None, None
+
+    def run(self):
+        try:
+            self.block, _ = model_bench().measure(self.folder)
+        except Exception as error:  # reported by main once the whole circuit has run
+            self.error = error
+
+
 def segment_settings(level, settings, recovery_settings, max_step):
     """Simulator options and largest step of a segment, normal at level 0 and after a stop above it."""
     if level == 0:
@@ -119,6 +145,12 @@ def input_samples(cycles):
     """Differential input at each cycle's sampling instant (end of P1), relative to VREF, from cycle 0."""
     instants = np.array([cycle_start(n) + PERIOD / 2 for n in range(cycles)])
     return AMPLITUDE * np.sin(2 * np.pi * TONE * (instants - START))
+
+
+def input_slopes(cycles):
+    """Slope of the input at each sampling instant, per second, for the model's jitter term."""
+    instants = np.array([cycle_start(n) + PERIOD / 2 for n in range(cycles)])
+    return AMPLITUDE * 2 * np.pi * TONE * np.cos(2 * np.pi * TONE * (instants - START))
 
 
 def tone_phase(offset):
@@ -231,6 +263,8 @@ def main():
     record_from, record_to = cycle_start(args.lead_in), cycle_start(total) + 0.2e-9
 
     began = time.monotonic()
+    blocks_run = BlockRuns(folder / "blocks")
+    blocks_run.start()
     initial, stops, level = "", 0, 0
     pieces = []
     effort = {"points": 0, "iterations": 0}
@@ -277,7 +311,6 @@ def main():
         first = reached
         print(f"cycles up to {reached} of {total} done after {(time.monotonic() - began) / 60:.1f} min",
               file=sys.stderr, flush=True)
-    minutes = (time.monotonic() - began) / 60
     joined = np.vstack(pieces)
     times, levels, stages = joined[:, 0], joined[:, 1], [joined[:, 2], joined[:, 3]]
 
@@ -290,10 +323,15 @@ def main():
     supplies = {name: (levels_of[name], charges[name]) for name in SOURCES}
     powers = measure.source_power(supplies, window)
 
-    # the model starts where reset releases the integrators, from cleared states
+    # the model, on this corner's block parameters, starts where reset releases the integrators
     if args.lead_in <= RELEASE:
         sys.exit(f"the lead-in must be longer than the {RELEASE} cycles held in reset")
-    y_model, _, _ = loop.run(loop.Loop(), input_samples(total)[RELEASE:])
+    blocks_run.join()
+    if blocks_run.error is not None:
+        sys.exit(f"modulator: the model's block simulations failed: {blocks_run.error}")
+    minutes = (time.monotonic() - began) / 60
+    x = input_samples(total)[RELEASE:]
+    y_model, _, _ = loop.run(blocks.to_loop(blocks_run.block), x, slope=input_slopes(total)[RELEASE:])
     tone = spectrum.tone_dbfs(record, TONE)
     tone_model = spectrum.tone_dbfs(y_model[args.lead_in - RELEASE:], TONE)
 

@@ -34,6 +34,11 @@ Each parameter is one term of the equations above. Voltages are divided by ``vre
 enter, and N is a fresh standard normal draw every cycle. Ci is the integrating capacitor in use
 in that cycle.
 
+The model bench (benches/model.py) runs one deck for each group at signoff's corner and mismatch
+sample, on the same netlists as every other bench, the drawn blocks extracted. trim_match,
+ota_ac, ota_psrr and comparator are the block benches of the same names, and branches1, stage2
+and noise are its own, in benches/model/. It prints every parameter and then the model's figures.
+
 .. list-table::
    :header-rows: 1
    :widths: 16 8 50 14
@@ -41,76 +46,76 @@ in that cycle.
    * - Parameter
      - Unit
      - Term in the model
-     - Measured by
+     - Measured by (model bench)
    * - ``cs1``
      - F
      - Stage 1 adds (cs1/Ci)(x - y). Input and DAC share this capacitor.
-     - model bench
+     - branches1 (one P1 and one P2 into held summing nodes)
    * - ``cia``
      - F
      - Ci of stage 1 on even cycles.
-     - model bench
+     - trim_match (charge from an output step)
    * - ``cib``
      - F
      - CiB(code) = cib + sum over the bits that are on of (trim_on[i] - trim_off[i]), which is
        Ci of stage 1 on odd cycles. cib is CiB with every trim bit off, parasitics included.
-     - model bench
+     - trim_match, with every bit off
    * - ``trim_on``
      - F
      - Five values, LSB first, each what its bit adds to CiB when on.
-     - model bench
+     - trim_match, one bit on at a time
    * - ``trim_off``
      - F
      - Five values, LSB first, each what its bit still adds when off (its switch and wiring).
-     - model bench
+     - trim_match (taken as zero: the bench reads each bit as its on-off difference)
    * - ``cs2``
      - F
      - Stage 2 adds (cs2/Ci2) v1.
-     - model bench
+     - stage2 (one P1 and one P2 into held summing nodes)
    * - ``cd2``
      - F
      - Stage 2 adds -(cd2/Ci2) y.
-     - model bench
+     - stage2 (high against low decision)
    * - ``ci2a``, ``ci2b``
      - F
      - Ci of stage 2 on even and odd cycles.
-     - model bench
+     - stage2 (charge from an output step)
    * - ``gain1_db``, ``gain2_db``
      - dB
      - At each swap the OTA shows p(n) s[k] (1 - λ), with λ = (Csum/Ci)/(1 + A) and
        A = 10^(gain/20). Csum is every capacitor switched onto the summing node in P2 (cs1 for
        stage 1, cs2 + cd2 for stage 2).
-     - model bench
+     - ota_ac, at each stage's bias lines
    * - ``settle1``, ``settle2``
      - 1
      - v' = v + (1 - settle) d, the part of the step still missing at the end of P2.
-     - model bench
+     - estimate from ota_ac's unity-gain frequency, exp(-2 pi f_u beta t) over 10.5 ns; slewing is left out
    * - ``ktc1_v``, ``ktc2_v``
      - V rms
      - Stage 1 adds (cs1/Ci)(ktc1_v/vref) N and stage 2 adds (cs2/Ci2)(ktc2_v/vref) N, the
        sampled noise referred to each stage's own input.
-     - model bench
+     - .noise estimate in noise: an on switch into its capacitor, each side, P1 and P2
    * - ``jitter_s``
      - s rms
      - The input is taken as x + x' jitter_s N, where x' is its slope at the sampling edge.
-     - model bench
+     - .noise estimate in noise: one P1E driver at its threshold over the slope of a kit edge
    * - ``psrr_db``
      - dB
      - A supply ripple r(t) appears at each OTA's input as r 10^(-psrr/20), read at the end of P2,
        and each stage adds -(Csum/Ci) times it. Only ``ripple_spur_dbfs`` applies a ripple.
-     - model bench
+     - ota_psrr at 10.75 MHz
    * - ``comparator_offset``, ``comparator_noise``
      - V, V rms
      - y[n+2] = +1 when -v2' + (offset + noise N)/vref > 0.
-     - model bench
+     - comparator's offset search; noise is a .noise estimate of one input device over 1 MHz to 1 GHz in noise
    * - ``vref``
      - V
      - VREFP - VREFN, the full scale that every voltage above is divided by.
-     - model bench
+     - fixed at 0.6 V (VREFP 0.85 V, VREFN 0.25 V)
    * - ``trim_code``
      - code
      - TRIM[4:0] for every figure except the image rows, which set their own code.
-     - model bench
+     - set by each figure
 
 A sampling or DAC capacitor carries the sign of its branch as simulated. It is positive when the
 branch adds to the step with the sign in the equations above, and negative when the simulated

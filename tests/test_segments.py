@@ -102,31 +102,66 @@ def test_only_segments_after_a_stop_take_the_recovery_settings_and_a_shorter_ste
     assert bench.RECOVERY_SETTINGS != bench.SETTINGS
 
 
+VECTORS = ["v(dout)", "v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.v2p)", "v(xdut.v2n)",
+           "i(vdda)", "i(vddd)", "i(vrefp)", "i(vrefn)", "i(vcms)"]
+
+
+def whole_run_ngspice(command, stdout, stderr, cwd):
+    stdout.write("Transient timepoints = 100\nTransient iterations = 400\n")
+    deck = (Path(cwd) / "modulator.sp").read_text()
+    length = float(deck.split("\ntran 0.1n ")[1].split()[0])
+    times = np.linspace(0, length, 4000)
+    # DOUT high in even cycles, low in odd ones
+    dout = np.where(np.floor((times - bench.START) / bench.PERIOD) % 2 == 0, 1.2, 0.0)
+    rows = np.column_stack([times, dout] + [0.1 + 0 * times] * 4 + [-1e-3 + 0 * times] * 5)
+    names = "".join(f"\t{k + 1}\t{name}\t{'voltage' if name[0] == 'v' else 'current'}\n"
+                    for k, name in enumerate(VECTORS))
+    header = ("Title: fake\nPlotname: Transient Analysis\nFlags: real\n"
+              f"No. Variables: {len(VECTORS) + 1}\nNo. Points: {len(times)}\n"
+              f"Variables:\n\t0\ttime\ttime\n{names}Binary:\n")
+    (Path(cwd) / "state.raw").write_bytes(header.encode() + rows.astype("<f8").tobytes())
+    return type("Done", (), {"returncode": 0})()
+
+
+class NominalBlocks:
+    """Stands in for the model bench's block simulations with the plan's ideal blocks."""
+
+    error = None
+
+    def __init__(self, folder):
+        self.block = None
+
+    def start(self):
+        self.block = bench.blocks.Parameters.nominal()
+
+    def join(self):
+        pass
+
+
+class FailedBlocks(NominalBlocks):
+    def start(self):
+        self.error = RuntimeError("ngspice ended with 1 on gain1")
+
+
+def test_the_bench_fails_when_the_block_simulations_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setattr(bench.subprocess, "run", whole_run_ngspice)
+    monkeypatch.setattr(bench, "BlockRuns", FailedBlocks)
+    monkeypatch.setattr(bench.sys, "argv", ["modulator.py", "--lead-in", "40", "--cycles", "88"])
+    with pytest.raises(SystemExit, match="block simulations failed"):
+        bench.main()
+
+
 def test_the_bench_runs_whole_on_a_stand_in_for_ngspice(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    vectors = ["v(dout)", "v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.v2p)", "v(xdut.v2n)",
-               "i(vdda)", "i(vddd)", "i(vrefp)", "i(vrefn)", "i(vcms)"]
-
-    def run(command, stdout, stderr, cwd):
-        stdout.write("Transient timepoints = 100\nTransient iterations = 400\n")
-        deck = (Path(cwd) / "modulator.sp").read_text()
-        length = float(deck.split("\ntran 0.1n ")[1].split()[0])
-        times = np.linspace(0, length, 4000)
-        # DOUT high in even cycles, low in odd ones
-        dout = np.where(np.floor((times - bench.START) / bench.PERIOD) % 2 == 0, 1.2, 0.0)
-        rows = np.column_stack([times, dout] + [0.1 + 0 * times] * 4 + [-1e-3 + 0 * times] * 5)
-        names = "".join(f"\t{k + 1}\t{name}\t{'voltage' if name[0] == 'v' else 'current'}\n"
-                        for k, name in enumerate(vectors))
-        header = ("Title: fake\nPlotname: Transient Analysis\nFlags: real\n"
-                  f"No. Variables: {len(vectors) + 1}\nNo. Points: {len(times)}\n"
-                  f"Variables:\n\t0\ttime\ttime\n{names}Binary:\n")
-        (Path(cwd) / "state.raw").write_bytes(header.encode() + rows.astype("<f8").tobytes())
-        return type("Done", (), {"returncode": 0})()
-
-    monkeypatch.setattr(bench.subprocess, "run", run)
+    monkeypatch.setattr(bench.subprocess, "run", whole_run_ngspice)
+    monkeypatch.setattr(bench, "BlockRuns", NominalBlocks)
     monkeypatch.setattr(bench.sys, "argv", ["modulator.py", "--lead-in", "40", "--cycles", "88"])
     bench.main()
     printed = capsys.readouterr().out

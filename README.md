@@ -75,18 +75,21 @@ minutes when they were read). No segment stopped.
 | ss_hot | -9.2503 | 0.1335 | 1.9734 | 94.7 | 197.3 | 5.04 |
 | ff_cold | -9.4431 | 0.3263 | 2.5249 | 98.0 | 223.3 | 4.57 |
 
-The CI run on commit 6bd0717 (clean clone, empty HOME) had the bench at trtol=15 and the
-simulations kept to the cores (the drawn blocks' configurations one after another, see Run time).
-It had not ended after 136 minutes, over the 100 that CI should keep to and the 120 it allows
-(the last of the other benches, sign at tt, was still running), so the scheduling is back to the
-one before. Its whole-circuit figures:
+The CI run on commit f837db5 (clean clone, empty HOME, 82.7 minutes in all, exit 0) has the
+bench at trtol=15, the drawn blocks' configurations on two cores each beside the models
+configuration, and settling on the first integrator's own bench. Its whole-circuit figures:
 
 | Corner | tone_dbfs | agree_db | power_mw | Minutes | Points per cycle | Iterations per point | Segments stopped |
 |---|---|---|---|---|---|---|---|
-| tt | -9.3332 | 0.2164 | 2.2427 | 103.2 | 137.3 | 6.67 | 2 |
-| ss_hot | -9.2214 | 0.1047 | 1.9743 | 101.2 | 125.0 | 7.90 | 4 |
-| ss_cold | -9.1536 | 0.0368 | 1.9787 | 111.3 | 130.4 | 9.52 | 6 |
-| ff_cold | -9.4324 | 0.3156 | 2.5292 | 101.5 | 147.6 | 5.90 | 2 |
+| tt | -9.3332 | 0.2164 | 2.2427 | 74.2 | 137.3 | 6.67 | 2 |
+| ss_hot | -9.2214 | 0.1047 | 1.9743 | 74.5 | 125.0 | 7.90 | 4 |
+| ss_cold | -9.1536 | 0.0368 | 1.9787 | 79.7 | 130.4 | 9.52 | 6 |
+| ff_cold | -9.4324 | 0.3156 | 2.5292 | 74.4 | 147.6 | 5.90 | 2 |
+
+The slowest corner (ss_cold) needs 79.7 minutes, more than the 30 aimed at and the 60 allowed;
+see Run time. An earlier run of the same circuit and bench, with the drawn blocks' configurations
+one after another on two cores, gave the same figures to the last digit but took 101 to 111
+minutes a corner and had not ended after 136 minutes, so that schedule was dropped.
 
 At tt, ss_hot and ff_cold the tone moved by at most 0.029 dB from the run on 340c42a. Every stop
 was passed, once (ss_cold, cycle 379) only by the second recovery step of 0.3 ns. The same run read settling on the first integrator's own bench with the merged
@@ -94,7 +97,7 @@ extraction at 7.65, 9.29, 9.82 and 5.61 ns (tt, ss_hot, ss_cold, ff_cold), so th
 still miss 9 ns.
 
 The drawn blocks' own configurations, from the CI run on commit 340c42a (clean clone, empty HOME),
-on Magic's per-finger extractions; the run on 6bd0717 gave the same figures and verdicts:
+on Magic's per-finger extractions; the run on f837db5 gave the same figures and verdicts:
 
 | Configuration | Row | tt | ss_hot | ss_cold | ff_cold | Limit | Verdict |
 |---|---|---|---|---|---|---|---|
@@ -211,7 +214,7 @@ steps below were each compared on the same circuit at tt.
 | truncation tolerance trtol=15 on the trapezoidal steps (the default is 7) | 608 cycles at tt, three to seven runs side by side: 90.1 min, 137.0 points and 7.43 iterations per point a cycle, five segments stopped; -9.3339 dBFS, agree_db 0.2171, 2.2427 mW. The bench's former setting beside it took 92.5 min for the first 512 cycles, and CI's run of the same circuit at that setting gave -9.3491 dBFS, agree_db 0.2323, 2.2405 mW. 24 cycles from cycle 64, from the same node voltages and side by side with the runs above: 3,285 points and 19,860 iterations in 233 s against 4,951 and 24,237 in 282 s, all 23 decisions equal. A run at reltol=1e-4 from there (15,853 points, 669 s) parted from both after cycle 81, where stage 2 sat within 1.4 mV of zero; up to there trtol=15 kept stage 1 within 2.5 mV and stage 2 within 6.2 mV of it at every cycle end, where the former setting kept 0.65 and 1.4 mV | about 20% saved, and the tone 0.015 dB from the tighter run; the stops became more frequent (none at the former setting), so the recovery segments after a stop run at the former setting |
 | trtol=30 (dropped) | 608-cycle run at tt | stopped five times in its first 84 cycles and took 14.5 min to cycle 84, where the former setting took 10.4 min for 64 cycles beside it |
 | Newton limit itl4=5 with trtol=15 (dropped) | the same 24 cycles | the same 3,285 points and 19,860 iterations as without it |
-| the drawn blocks' configurations one after another on two cores and the models configuration on six, so that no more simulations ran than cores (dropped) | CI's run on 6bd0717: the 64-cycle segments took 10.5 to 11 minutes from first to last, and ss_cold needed 111.3 minutes; the whole run had not ended after 136 minutes | slower: before, up to 14 simulations shared the 8 cores for the first 40 minutes but the whole-circuit runs then had the machine nearly to themselves (7 to 10 minute segments); spread out, the other benches slowed every segment. Each run waits on memory as well as on its core, so the total work beside the whole-circuit runs counts, not their number |
+| the drawn blocks' configurations one after another on two cores and the models configuration on six, so that no more simulations ran than cores (dropped) | CI's run of the circuit of f837db5 with that schedule: the 64-cycle segments took 10.5 to 11 minutes from first to last, and ss_cold needed 111.3 minutes; the whole run had not ended after 136 minutes | slower: before, up to 14 simulations shared the 8 cores for the first 40 minutes but the whole-circuit runs then had the machine nearly to themselves (7 to 10 minute segments); spread out, the other benches slowed every segment. Each run waits on memory as well as on its core, so the total work beside the whole-circuit runs counts, not their number |
 
 The 64-cycle comparisons ran with other simulations side by side on this 8-core machine, so their
 minutes are only comparable with each other. The 608-cycle runs of the lower rows were made by
@@ -224,8 +227,9 @@ other runs beside it, took 77.6 minutes (205.7 points per cycle, 4.84 iterations
 segment stopped) and gave -9.3513 dBFS, agree_db 0.2345 and 2.2403 mW, the same as CI's run on
 a963b8f. In CI on 340c42a, with the bias mirror drawn, the runs went slower still, 9 to 16
 minutes a 64-cycle segment beside the other benches, so the bench's bound is now 145 minutes.
-In CI on 6bd0717, at trtol=15 and with the other benches spread over the whole run, every segment
-took 10.5 to 11 minutes and the corners 101 to 111 minutes. The 24-cycle runs above
+In CI at trtol=15 with the other benches spread over the whole run, every segment took 10.5 to
+11 minutes and the corners 101 to 111 minutes; back on the earlier schedule, CI on f837db5 took
+74.2 to 79.7 minutes a corner and 82.7 minutes in all. The 24-cycle runs above
 spent 9.7 ms loading the matrix per Newton iteration (235 s of 267 s), about 9.5 us for each of
 the 1,020 MOS, with six other runs beside them, against about 4 us for a run alone measured
 earlier, so the load beside the whole circuit sets much of its pace.
@@ -366,8 +370,8 @@ CI prints it. In short:
 - The whole-circuit run: a run in one piece stops on 'timestep too small' at a few of stage 2's
   select edges, 4 to 7 ns into a cycle, at places that move with every change of settings (see
   Design failures). The cause is not found. The bench runs in segments and hands over past a stop,
-  so every corner runs through, but each corner took 101 to 111 minutes in CI on 6bd0717
-  (94 to over 100 on 340c42a), against the 30 aimed at and the 60 allowed. trtol=15 saved about a
+  so every corner runs through, but each corner took 74 to 80 minutes in CI on f837db5
+  (82.7 minutes for the whole of CI), against the 30 aimed at and the 60 allowed. trtol=15 saved about a
   fifth in runs side by side, but in CI the other benches beside the whole-circuit runs set their
   pace, since every simulation here waits on memory as well as on its core. The next cuts must
   come from the circuit (a leaner bootstrapped switch, plain switches at fixed levels, fewer
