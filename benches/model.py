@@ -23,6 +23,18 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d
 WINDOW = 10.5e-9
 FEEDBACK = {1: 5.0 / (5.0 + 1.25 + 0.5), 2: 0.8 / (0.8 + 0.4 + 0.2 + 0.15)}
 
+# Gain and PSRR come from the PSRR bench, whose input holds null each sample's offset at DC
+# (the gain bench's open loop rails under mismatch), with its first AC run widened for the DC
+# gain and the crossover and both readings moved to 10.75 MHz.
+GAIN = [("""ac dec 20 1meg 100meg
+let gain_db = db(v(outp)-v(outn))
+meas ac signal_gain_db find gain_db at=10.7meg""", """ac dec 20 100 10g
+let gain_db = db(v(outp)-v(outn))
+meas ac dc_gain_db find gain_db at=1k
+meas ac ugf_hz when gain_db=0
+meas ac signal_gain_db find gain_db at=10.75meg"""),
+        ("meas ac ripple_gain_db find supply_gain_db at=10.7meg", "meas ac ripple_gain_db find supply_gain_db at=10.75meg")]
+
 # Stage 2's OTA runs on its own bias lines
 STAGE2_BIAS = [("vbp1 vbpc1 vbnc1 vbn1 vdda 0 ota", "vbp2 vbpc2 vbnc2 vbn2 vdda 0 ota"),
                ("v(vbn1)", "v(vbn2)")]
@@ -93,11 +105,9 @@ def measure(folder):
                      ["cia_ff", "cib_mid_ff", "bit0_ff", "bit1_ff", "bit2_ff", "bit3_ff", "bit4_ff"], folder)
     branch1 = simulate("branches1", benches / "model" / "branches1.sp", ["cs1_input_ff", "cs1_dac_ff"], folder)
     stage2 = simulate("stage2", benches / "model" / "stage2.sp", ["cs2_ff", "cd2_ff", "ci2a_ff", "ci2b_ff"], folder)
-    gain1 = simulate("gain1", benches / "ota_ac.sp", ["dc_gain_db", "ugf_hz"], folder)
-    gain2 = simulate("gain2", benches / "ota_ac.sp", ["dc_gain_db", "ugf_hz"], folder, STAGE2_BIAS)
-    psrr = simulate("psrr", benches / "ota_psrr.sp", ["psrr_db"], folder,
-                    [("at=10.7meg", "at=10.75meg")])
-    comparator = simulate("comparator", benches / "comparator.sp", ["offset_mv"], folder)
+    gain1 = simulate("gain1", benches / "ota_psrr.sp", ["dc_gain_db", "ugf_hz", "psrr_db"], folder, GAIN)
+    gain2 = simulate("gain2", benches / "ota_psrr.sp", ["dc_gain_db", "ugf_hz"], folder, GAIN + STAGE2_BIAS)
+    comparator = simulate("offset", benches / "model" / "offset.sp", ["offset_mv"], folder)
     noise = simulate("noise", benches / "model" / "noise.sp",
                      ["ktc1_uv", "ktc2_uv", "comparator_noise_uv", "jitter_fs"], folder)
 
@@ -111,7 +121,7 @@ def measure(folder):
         ci2a=stage2["ci2a_ff"] * 1e-15, ci2b=stage2["ci2b_ff"] * 1e-15,
         gain1_db=gain1["dc_gain_db"], gain2_db=gain2["dc_gain_db"],
         settle1=settling_residue(gain1["ugf_hz"], 1), settle2=settling_residue(gain2["ugf_hz"], 2),
-        psrr_db=psrr["psrr_db"],
+        psrr_db=gain1["psrr_db"],
         comparator_offset=comparator["offset_mv"] * 1e-3,
         comparator_noise=noise["comparator_noise_uv"] * 1e-6,
         ktc1_v=noise["ktc1_uv"] * 1e-6, ktc2_v=noise["ktc2_uv"] * 1e-6,

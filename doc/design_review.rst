@@ -88,7 +88,10 @@ added the two cases at the end.
      - blocks image_trimmed
      - The trim takes its in-phase reference from the tone in x - y (the DOUT tone turned by 90
        degrees), and a model test injects +0.5% and -0.5% and requires the code to cancel each.
-     - not built yet: the trim search is on the pending list with this rule
+     - ``tests/test_trim.py``: at +0.5% and -0.5% the search lands on codes 4 and 27 (4.37 and 27.63
+       exact) with the image at -92.1 and -92.2 dBc; the same search referenced to the DOUT tone
+       ends 12 to 15 LSB off, and the test keeps that case and checks that it misses. Row
+       image_trimmed over 20 samples in the model bench.
    * - Phase margin only in stage 1's P2
      - In P1 stage 1's feedback factor rises to about 0.95 and its load falls to about 0.83 pF, so the
        loop's bandwidth doubles; stage 2 runs the same OTA with Ci2 = 0.8 pF and no bench measured it.
@@ -182,3 +185,25 @@ added the two cases at the end.
      - blocks layout
      - Units of 1.145 um, with CiB's units set so that mid-code matches CiA with the B side's wiring.
      - DRC of stage1_network; rows trim_bit_ratio and trim_mid_code on the extraction
+   * - One 8,192-cycle record sets the trim's bits from shaped noise
+     - With the same start and tone phase the shaped noise at the image bin is the same at every
+       code, so one record left the in-phase reading 2 to 3 LSB off and the search landed 3 to 4 LSB
+       low every time.
+     - blocks image_trimmed
+     - Each reading averages eight 8,192-cycle records whose tone phases are spread over half a turn.
+     - ``tests/test_trim.py`` (within about 1 LSB over -0.6% to +0.6%)
+   * - A latch has no small-signal point for its noise
+     - A .noise run of the StrongARM with the strobe high read 1.1 V at the outputs and 8.8 mV at the
+       input pair's drains, because the latch sits at no stable operating point and the pair is in
+       triode at DC.
+     - blocks sndr
+     - The model bench takes the comparator's noise from one input device with its tail as in the
+       integration phase, over 1 MHz to 1 GHz (292 uV at tt), and says it is an estimate.
+     - model bench, ``noise`` deck
+   * - The model's agreement measured against the ideal loop
+     - Comparing the transistors with the ideal loop hides any block error that the model should
+       have carried.
+     - blocks model_agreement
+     - The modulator bench runs the model bench's block simulations at its own corner beside the
+       whole circuit and compares the transistors with the model on those parameters.
+     - row model_agreement in CI

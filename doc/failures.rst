@@ -300,3 +300,10 @@ Truncation tolerance of 30 stopped every ten cycles
    step, and took 14.5 minutes to cycle 84 where the bench's setting took 10.4 minutes for 64
    cycles beside it. It was stopped there. trtol=15 stops less often and is the bench's setting
    now.
+
+Comparator noise from a .noise run at the latch's operating point
+   The model bench first read the comparator's input-referred noise from a .noise run of the whole
+   StrongARM with the strobe high. It gave 1.1 V at the outputs and 8.8 mV at the input pair's
+   drains, because a latch has no stable small-signal point and at DC the pair sits in triode. The
+   bench now takes one input device with its tail as in the integration phase, into a 5 kohm load,
+   and integrates its input-referred noise over 1 MHz to 1 GHz, which gives 292 uV at tt.

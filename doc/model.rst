@@ -35,9 +35,10 @@ enter, and N is a fresh standard normal draw every cycle. Ci is the integrating 
 in that cycle.
 
 The model bench (benches/model.py) runs one deck for each group at signoff's corner and mismatch
-sample, on the same netlists as every other bench, the drawn blocks extracted. trim_match,
-ota_ac, ota_psrr and comparator are the block benches of the same names, and branches1, stage2
-and noise are its own, in benches/model/. It prints every parameter and then the model's figures.
+sample, on the same netlists as every other bench, the drawn blocks extracted. trim_match and
+ota_psrr are the block benches of the same names (ota_psrr with its AC run widened for the DC
+gain and the crossover, because ota_ac's open loop rails under mismatch), and branches1, stage2,
+offset and noise are its own, in benches/model/. It prints every parameter and then the model's figures.
 
 .. list-table::
    :header-rows: 1
@@ -85,11 +86,11 @@ and noise are its own, in benches/model/. It prints every parameter and then the
      - At each swap the OTA shows p(n) s[k] (1 - λ), with λ = (Csum/Ci)/(1 + A) and
        A = 10^(gain/20). Csum is every capacitor switched onto the summing node in P2 (cs1 for
        stage 1, cs2 + cd2 for stage 2).
-     - ota_ac, at each stage's bias lines
+     - ota_psrr's circuit at each stage's bias lines, whose input holds null the sample's offset at DC (1 kHz reading)
    * - ``settle1``, ``settle2``
      - 1
      - v' = v + (1 - settle) d, the part of the step still missing at the end of P2.
-     - estimate from ota_ac's unity-gain frequency, exp(-2 pi f_u beta t) over 10.5 ns; slewing is left out
+     - estimate from the gain run's unity-gain frequency, exp(-2 pi f_u beta t) over 10.5 ns; slewing is left out
    * - ``ktc1_v``, ``ktc2_v``
      - V rms
      - Stage 1 adds (cs1/Ci)(ktc1_v/vref) N and stage 2 adds (cs2/Ci2)(ktc2_v/vref) N, the
@@ -107,7 +108,7 @@ and noise are its own, in benches/model/. It prints every parameter and then the
    * - ``comparator_offset``, ``comparator_noise``
      - V, V rms
      - y[n+2] = +1 when -v2' + (offset + noise N)/vref > 0.
-     - comparator's offset search; noise is a .noise estimate of one input device over 1 MHz to 1 GHz in noise
+     - offset by bisection on one decision in offset; noise is a .noise estimate of one input device over 1 MHz to 1 GHz in noise
    * - ``vref``
      - V
      - VREFP - VREFN, the full scale that every voltage above is divided by.

@@ -356,11 +356,32 @@ and gives SEL, Y and the polarity bits 3 ns to reach the clock generator.
 ## Model
 
 The loop model, its block parameters, its figures and the trim search are described in
-doc/model.rst. The trim sets the five bits from the most significant down on the sign of the
-image's in-phase component against the tone in x - y. With +0.5% and -0.5% put between CiA and
-CiB, it lands on codes 4 and 27 (4.37 and 27.63 exact) and the image falls from -80.4 and -80.3
-dBc to -92.1 and -92.2 dBc (tests/test_trim.py, on otherwise ideal blocks). The same search with
-its reference taken from the DOUT tone ends 12 to 15 LSB off, and a test keeps that case.
+doc/model.rst. The model bench (`benches/model.py`) simulates the blocks at signoff's corner and
+mismatch sample, on the same netlists as every other bench with the drawn blocks extracted, and
+runs the model on what they give: every loop capacitor with the sign of its branch, the trim bits,
+each OTA's DC gain and crossover, the OTA's PSRR at 10.75 MHz, the comparator's offset, and .noise
+estimates of the sampled kT/C, comparator and clock edge noise. A run takes about 2.3 minutes on
+one core. The modulator bench runs the same block simulations at its own corner, beside the whole
+circuit, and compares the transistors with the model on them.
+
+These figures come from `signoff sim signoff/savquad.toml model --corner X` on commit 5f8abc7,
+each corner with its 20 mismatch samples. That commit read the gain from ota_ac's open loop, which
+rails under mismatch in one sample at tt and four at ff_cold, so those samples gave no figure; the
+bench now reads the gain from ota_psrr's circuit, and hand runs of tt sample 11 and ff_cold sample
+3 on it passed (sndr 78.4 and 77.7 dB, image after trim -93.5 and -92.5 dBc).
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| sndr (dB), model | 77.34 | 77.99 | 77.63 | 77.74 | >= 68 (stretch 74) |
+| image_trimmed (dBc), worst of the samples, model | -85.2 (19 samples) | -84.5 | -84.6 | -86.9 (16 samples) | <= -72 |
+| capacitor_offset (%, mean of 20 samples) and capacitor_mismatch (%, sigma) | | 0.067, 0.0151 | 0.067, 0.0150 | | reported |
+| trim_range (%, half range) | 0.71 | | | | reported |
+
+The trim sets the five bits from the most significant down on the sign of the image's in-phase
+component against the tone in x - y. With +0.5% and -0.5% put between CiA and CiB, it lands on
+codes 4 and 27 (4.37 and 27.63 exact) and the image falls from -80.4 and -80.3 dBc to -92.1 and
+-92.2 dBc (tests/test_trim.py, on otherwise ideal blocks). The same search with its reference
+taken from the DOUT tone ends 12 to 15 LSB off, and a test keeps that case.
 
 ## What is open
 
@@ -387,8 +408,9 @@ CI prints it. In short:
   Crossings, Results). Settling misses there too (10.47 ns at ss, -40 C, 1.32 V); every other row
   holds. The OTA's output common mode at ff, 85 C, 1.08 V and the trim bits at two crossings,
   missed in the first such run, are mended and kept as rows in CI.
-- The model does not yet read its parameters from block benches, so sndr, image_trimmed and the
-  trim's coverage wait for the model bench, and the second planted circuit fault with it.
+- The model's settling residue is a linear estimate from each OTA's crossover and leaves slewing
+  out; the settle bench judges the large steps on transistors. Its comparator and edge noise are
+  .noise estimates at held operating points, as the specification allows for clocked noise.
 
 ## Use
 
