@@ -7,7 +7,7 @@ SIGNOFF_CONFIGS := $(filter-out signoff/corners.toml signoff/savquad.limits.toml
 
 DRAWN := ota comparator stage1_network bias_mirror
 
-.PHONY: all gmid sequencer layout extract layout_png test unit logic flow cases modulator crossings signoff lock clean
+.PHONY: all gmid sequencer layout extract layout_png plots test unit logic flow cases modulator crossings signoff lock clean
 
 all: gmid sequencer layout extract
 
@@ -43,6 +43,14 @@ build/extracted/%.merged.spice: build/layout/%.gds $(wildcard spice/*.spice) scr
 layout_png: layout
 	for cell in $(DRAWN); do klayout -zz -r tools/layout_png.py -rd gds=build/layout/$$cell.gds \
 		-rd png=doc/layout_$$cell.png -rd size=600; done
+
+# pictures of the datasheet, each from the run that it names; a missing run stops the target
+MODULATOR_RUN ?= build/signoff/savquad.sim.modulator
+MODEL_RUN ?= build/signoff/model_tt
+plots: layout_png
+	$(PYTHON) tools/plot_spectrum.py $(MODULATOR_RUN) doc/modulator_tt_spectrum.png
+	$(PYTHON) tools/plot_sndr.py $(MODEL_RUN) doc/model_tt_sndr.png
+	$(PYTHON) tools/plot_image.py $(MODEL_RUN) doc/model_tt_image.png
 
 # tests of the measuring code, the model and the logic
 test: unit logic

@@ -368,13 +368,18 @@ These figures come from `signoff sim signoff/savquad.toml model --corner X` on c
 each corner with its 20 mismatch samples. That commit read the gain from ota_ac's open loop, which
 rails under mismatch in one sample at tt and four at ff_cold, so those samples gave no figure; the
 bench now reads the gain from ota_psrr's circuit, and hand runs of tt sample 11 and ff_cold sample
-3 on it passed (sndr 78.4 and 77.7 dB, image after trim -93.5 and -92.5 dBc).
+3 on it passed (sndr 77.7 and 78.4 dB, image after trim -92.5 and -93.5 dBc).
+The column marked (b) is from the same command at ff_cold on commit 50f0d84, with the gain read
+that way: all 20 samples ran, with stage 1's gain at 69.8 to 70.0 dB and the image after trim at
+-94.9 to -91.2 dBc. In the earlier runs the open-loop gain bench read gains down to 25 dB in some
+samples (sample 19 at every corner), because a sample's offset pushes its open-loop outputs off
+their operating point.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| sndr (dB), model | 77.34 | 77.99 | 77.63 | 77.74 | >= 68 (stretch 74) |
-| image_trimmed (dBc), worst of the samples, model | -85.2 (19 samples) | -84.5 | -84.6 | -86.9 (16 samples) | <= -72 |
-| capacitor_offset (%, mean of 20 samples) and capacitor_mismatch (%, sigma) | | 0.067, 0.0151 | 0.067, 0.0150 | | reported |
+| sndr (dB), model | 77.34 | 77.99 | 77.63 | 77.77 (b) | >= 68 (stretch 74) |
+| image_trimmed (dBc), worst of the samples, model | -85.2 (19 samples) | -84.5 | -84.6 | -91.2 (b) | <= -72 |
+| capacitor_offset (%, mean of 20 samples) and capacitor_mismatch (%, sigma) | | 0.067, 0.0151 | 0.067, 0.0150 | 0.108, 0.0150 (b) | reported |
 | trim_range (%, half range) | 0.71 | | | | reported |
 
 The trim sets the five bits from the most significant down on the sign of the image's in-phase
