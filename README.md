@@ -20,6 +20,9 @@ binary trim on stage 1's capacitor B matches it to A.
  IBIAS --> bias_mirror (OTA biases, VCMI)                            DOUT = Y
 ```
 
+doc/datasheet.rst gives the pins, operating conditions, every row per corner with the run that
+made it, the trim procedure and the main plots.
+
 ## Results
 
 ### On the drawn core
@@ -90,6 +93,19 @@ The slowest corner (ss_cold) needs 79.7 minutes, more than the 30 aimed at and t
 see Run time. An earlier run of the same circuit and bench, with the drawn blocks' configurations
 one after another on two cores, gave the same figures to the last digit but took 101 to 111
 minutes a corner and had not ended after 136 minutes, so that schedule was dropped.
+
+The CI run on commit eb32245 (clean clone, empty HOME, 115.5 minutes in all, exit 0), with the
+model bench, the logic top and its flow added, ended SIGNOFF OPEN on savquad with 40 of 41 rows
+met (settling open), 3 of 3 planted faults caught and the goal trim_cover_sigma at 41.5. Its
+whole-circuit runs gave the same tone and power as above to the last digit, agree_db 0.2187,
+0.1038, 0.0358 and 0.3173 against the model on each corner's block parameters, and took 88.5,
+88.1, 94.5 and 88.0 minutes (tt, ss_hot, ss_cold, ff_cold), the block simulations included. The
+model bench's 24 runs and the other benches beside them cost the whole-circuit runs about 14
+minutes each and CI about 33 minutes, over the 100 that CI should keep to and within the 120 it
+allows. The model's figures in that run: sndr 77.34, 77.99, 77.65 and 77.77 dB; image after trim
+no worse than -90.3 dBc over the 20 samples at tt; capacitor offset 0.086% and mismatch 0.0150%
+(sigma) at tt, trim range 0.71%; flow slack 2.4525 ns (setup) and 0.1149 ns (hold) with no
+violation; logic failures and unknown outputs 0.
 
 At tt, ss_hot and ff_cold the tone moved by at most 0.029 dB from the run on 340c42a. Every stop
 was passed, once (ss_cold, cycle 379) only by the second recovery step of 0.3 ns. The same run read settling on the first integrator's own bench with the merged
@@ -397,7 +413,8 @@ CI prints it. In short:
   select edges, 4 to 7 ns into a cycle, at places that move with every change of settings (see
   Design failures). The cause is not found. The bench runs in segments and hands over past a stop,
   so every corner runs through, but each corner took 74 to 80 minutes in CI on f837db5
-  (82.7 minutes for the whole of CI), against the 30 aimed at and the 60 allowed. trtol=15 saved about a
+  (82.7 minutes for the whole of CI) and 88 to 95 minutes on eb32245 with the model bench beside
+  it (115.5 minutes in all, over the 100 aimed at), against the 30 aimed at and the 60 allowed. trtol=15 saved about a
   fifth in runs side by side, but in CI the other benches beside the whole-circuit runs set their
   pace, since every simulation here waits on memory as well as on its core. The next cuts must
   come from the circuit (a leaner bootstrapped switch, plain switches at fixed levels, fewer
@@ -430,6 +447,8 @@ On a fresh machine, from the project's root:
 | whole modulator at tt, with its spectrum in doc/modulator_tt_spectrum.png (about 90 minutes, measured with two to six other runs side by side; the bench's bound is 145) | `python3 -m pip install -r requirements.txt && make modulator` |
 | tests (model, measurement code, logic) | `python3 -m pip install -r requirements.txt && make test` |
 | everything CI runs | `bash .ci/run` |
+| the logic top through the OpenROAD flow, with its slack (about 5 minutes) | `make flow` |
+| the datasheet's plots from the runs they name | `make plots` |
 
 `make all` builds the gm/ID tables (build/gmid), the sequencer's kit-cell netlist
 (build/sequencer), the drawn blocks' GDS (build/layout) and their merged extractions
@@ -451,4 +470,4 @@ outside CI.
 | flow/ | the OpenROAD flow's configuration, SDC and hooks for the logic top |
 | signoff/ | the models configuration, one analog configuration per drawn block, the locked corners and limits, and the pending list |
 | tests/ | unit tests, logic benches and their case files, planted faults |
-| doc/ | design review, design failures, crossings, recorded attempts, spectrum plot, layout pictures |
+| doc/ | datasheet, model, design review, design failures, crossings, recorded attempts, plots, layout pictures |
