@@ -141,16 +141,19 @@ def cycle_start(cycle):
     return START + cycle * PERIOD
 
 
+def sampling_instants(cycles):
+    """Each cycle's sampling instant (end of P1) from cycle 0."""
+    return np.array([cycle_start(n) + PERIOD / 2 for n in range(cycles)])
+
+
 def input_samples(cycles):
-    """Differential input at each cycle's sampling instant (end of P1), relative to VREF, from cycle 0."""
-    instants = np.array([cycle_start(n) + PERIOD / 2 for n in range(cycles)])
-    return AMPLITUDE * np.sin(2 * np.pi * TONE * (instants - START))
+    """Differential input at each cycle's sampling instant, relative to VREF, from cycle 0."""
+    return AMPLITUDE * np.sin(2 * np.pi * TONE * (sampling_instants(cycles) - START))
 
 
 def input_slopes(cycles):
     """Slope of the input at each sampling instant, per second, for the model's jitter term."""
-    instants = np.array([cycle_start(n) + PERIOD / 2 for n in range(cycles)])
-    return AMPLITUDE * 2 * np.pi * TONE * np.cos(2 * np.pi * TONE * (instants - START))
+    return AMPLITUDE * 2 * np.pi * TONE * np.cos(2 * np.pi * TONE * (sampling_instants(cycles) - START))
 
 
 def tone_phase(offset):
@@ -330,8 +333,8 @@ def main():
     if blocks_run.error is not None:
         sys.exit(f"modulator: the model's block simulations failed: {blocks_run.error}")
     minutes = (time.monotonic() - began) / 60
-    x = input_samples(total)[RELEASE:]
-    y_model, _, _ = loop.run(blocks.to_loop(blocks_run.block), x, slope=input_slopes(total)[RELEASE:])
+    y_model, _, _ = loop.run(blocks.to_loop(blocks_run.block), input_samples(total)[RELEASE:],
+                             slope=input_slopes(total)[RELEASE:])
     tone = spectrum.tone_dbfs(record, TONE)
     tone_model = spectrum.tone_dbfs(y_model[args.lead_in - RELEASE:], TONE)
 
