@@ -498,12 +498,17 @@ gives its range over the 20 samples.
      - no figure
      - logic top through OpenROAD
 
-Settling misses its limit at ss_hot and ss_cold in both runs, and the row stays open. After the
-P2 kick one cascode of the OTA is cut off, its gate needs about 5 ns to return at the slow
-corners, and the summing-node common mode then drifts to the end of the phase. Three recorded
-attempts on the OTA reached 9.51 to 9.59 ns at ss_cold (Settling at the slow corners, Attempts),
-and none met 9 ns. The merged and per-finger extractions differ by 0.06 to 0.52 ns at tt, ss_hot
-and ss_cold and by 1.35 ns at ff_cold, where both are well inside the limit.
+Settling misses its limit at the slow corners over the whole supply range, 1.08 to 1.32 V, and
+the row stays open. CI's corners put ss at 1.08 V only, where both runs above miss at ss_hot and
+ss_cold. The worst figure is 10.47 ns at ss, -40 C, 1.32 V, from the whole-loop settling bench on
+the schematic with estimated wire loads (Crossings, Results). The first integrator misses 9 ns at
+ss, 85 C, 1.32 V as well, a crossing that neither CI nor the crossings run holds, so no figure is
+given for it here. After the P2 kick one cascode of the OTA is cut off, its gate needs about 5 ns
+to return at the slow corners, and the summing-node common mode then drifts to the end of the
+phase. Three recorded attempts on the OTA reached 9.51 to 9.59 ns at ss_cold (Settling at the
+slow corners, Attempts), and none met 9 ns. The merged and per-finger extractions differ by 0.06
+to 0.52 ns at tt, ss_hot and ss_cold and by 1.35 ns at ff_cold, where both are well inside the
+limit.
 
 The logic rows of CI on f837db5 cover the sequencer only, because the logic top with the
 down-converter and the trim register came after that commit. The flow rows have no figure from CI
@@ -716,23 +721,51 @@ Trim
 The trim sets TRIM[4:0] so that stage 1's capacitor B matches capacitor A. One LSB is 2.15 fF
 (0.043% of CiA) by design, and the trim deck of M-tt reads 2.36 fF for bit 0. The half range is
 0.70 to 0.72% of CiA (trim_range). In production the code is found by the same
-successive-approximation search that the model runs (Loop model, Trim):
+successive-approximation search that the model runs (Loop model, Trim). Cycles start at CLK's
+rising edge and are counted from RST_N's release:
 
 #. Start from code 0 and take the bits from bit 4 down to bit 0.
-#. For each bit, load the code with that bit added while RST_N is low, and release reset.
+#. For each bit, load the code with that bit added while RST_N is low, and release RST_N while
+   CLK is low, clear of its edges. The cycle that the next rising edge of CLK starts is cycle 1.
+   The sequencer holds SEL at 0 in reset and toggles it on every rising edge of P1, so cycle 1
+   uses capacitor B, cycle 2 capacitor A, and every odd cycle B.
 #. Apply a 0.35 FS tone 12 bins above fs/4 of an 8,192-cycle record (bin 2,060, 10.7627 MHz),
    locked to CLK so that it falls on its bin and its samples x are known.
-#. Record 8,192 decisions y (DOUT as +1 and -1). Take Blackman-windowed FFTs of y and of x - y,
-   and read the image at bin 2,036 (10.6373 MHz) of y and the tone at bin 2,060 of x - y.
+#. Record 8,192 cycles that start on a capacitor-A cycle, an even cycle from cycle 2 on. The
+   model's cycle 0 is the chip's cycle 2. In record cycle n, y(n) is DOUT as +1 and -1, read while
+   CLK is low (the modulator bench reads it three quarters into the cycle), and x(n) is the input
+   at that cycle's sampling instant, the fall of P1E, which follows CLK's falling edge in cycle n
+   by the clock generator's delay. Take Blackman-windowed FFTs of y and of x - y, and read the
+   image at bin 2,036 (10.6373 MHz) of y and the tone at bin 2,060 of x - y.
 #. Take the real part of the image over the conjugate of the x - y tone, and average it over eight
    records whose tone phases are k pi/8 (k = 0 to 7).
 #. Keep the bit when the average is negative. A positive reading means that CiB is larger than CiA.
 
 After bit 0 the code is final, and the trim register holds it until the next reset. The five
-readings need 40 records, 327,680 recorded cycles or 7.7 ms at 42.8 MHz, and in the model every
-record starts from the reset state. The reference must be the tone in x - y, not the DOUT tone.
-The mismatch multiplies x - y, so the image it makes lies 90 degrees from the DOUT tone, and the
-same search on the DOUT tone ends 12 to 15 LSB off.
+readings need 40 records, 327,680 recorded cycles or 7.7 ms at 42.8 MHz. In the model every record
+starts from the reset state at its cycle 0, a capacitor-A cycle. The reference must be the tone in
+x - y, not the DOUT tone. The mismatch multiplies x - y, so the image it makes lies 90 degrees from
+the DOUT tone, and the same search on the DOUT tone ends 12 to 15 LSB off.
+
+Two more things set the sign of the reading, and the figures for both are model runs given in
+Loop model, Trim:
+
+- The record's first cycle. The image and tone bins sum to half the record, so every cycle that
+  the record's start moves turns the reading by pi. A record that starts one cycle off, on a
+  capacitor-B cycle, reads the opposite sign, and the search runs to an end stop. On nominal blocks
+  with 65 dB gains and CiB at code 16 off by +0.1%, -0.1% and +0.3%, records that start on A find
+  codes 14, 19 and 9 and an image of -93.3 to -93.8 dBc, and records that start on B find 31, 0
+  and 31 and -77.4, -76.3 and -75.2 dBc, against -93.1, -90.7 and -85.0 dBc untrimmed.
+- The instant of x. The tone of x - y is small beside that of x, so an x taken early turns it.
+  The reading keeps its sign with x taken up to 0.54 ns before the sampling instant, reverses
+  from 0.56 ns before, where the tone of x - y passes through zero, and keeps its sign at every
+  later instant run, up to a whole cycle after the sampling instant. The project's runs give no
+  figure for the delay from CLK's fall to P1E's fall, nor for the lag that the 200 ohm source and
+  the input switches add, so it is not known whether CLK's falling edge itself lies inside that
+  margin. An x(n) taken at the rising edge of CLK that ends cycle n is late by about half a cycle
+  (10.5 to 12.9 ns over the duty-cycle range, less the clock generator's delay). In the model an
+  x taken a quarter, a half or three quarters of a cycle late finds the same code as one taken at
+  the sampling instant in each of the five cases run.
 
 .. figure:: model_tt_image.png
 
@@ -809,8 +842,11 @@ each matches its picture pixel for pixel.
 Open items
 ----------
 
-- Settling misses 9 ns at ss_hot (9.29 ns merged, 9.81 ns per finger) and ss_cold (9.82 ns
-  merged, 9.76 ns per finger), and the row stays open.
+- Settling misses 9 ns at the slow corners over the whole supply range, and the row stays open:
+  at ss_hot (9.29 ns merged, 9.81 ns per finger) and ss_cold (9.82 ns merged, 9.76 ns per finger)
+  in CI, at ss, -40 C, 1.32 V with the worst figure, 10.47 ns (Crossings, Results), and at ss,
+  85 C, 1.32 V, a crossing that is in none of the project's configurations and has no figure
+  here.
 - The model runs M-tt to M-ff_cold read the OTA gain from ota_ac's open loop, which failed in
   five samples and read gains down to 25.3 dB in others. The bench now reads it from ota_psrr's
   circuit, which ran every sample at ff_cold (commit 50f0d84); the other corners' model figures in

@@ -207,3 +207,9 @@ added the two cases at the end.
      - The modulator bench runs the model bench's block simulations at its own corner beside the
        whole circuit and compares the transistors with the model on those parameters.
      - row model_agreement in CI
+   * - Trim reading's sign unstated
+     - A record starting on a B cycle, or x taken 0.56 ns early, reverses the sign, and the
+       search ends at an end stop.
+     - margin
+     - savquad datasheet, Trim, names both.
+     - model runs (Loop model, Trim)

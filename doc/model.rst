@@ -2,7 +2,8 @@ Loop model
 ==========
 
 The model is savquad's loop written as a charge-level difference equation, one line per clock
-cycle, with the capacitor swaps and polarity flips done exactly as the sequencer does them. Every
+cycle, with the sequencer's capacitor swaps and polarity flips counted from a capacitor-A cycle
+(Ideal loop). Every
 effect that makes the chip differ from the ideal loop enters through one named block parameter. A
 parameter set describes one corner and one mismatch sample, and every figure that the
 specification takes from the model (SNDR, image, ripple spur and the capacitor rows) is computed
@@ -12,7 +13,10 @@ Ideal loop
 ----------
 
 Cycle n uses capacitor k = n mod 2 of each stage (A on even cycles, B on odd ones) with polarity
-p(n) = +1, +1, -1, -1. A capacitor's state s is the output it gives when connected straight.
+p(n) = +1, +1, -1, -1. Cycle 0 starts from the reset state on capacitor A. On the chip the
+sequencer holds SEL at 0 in reset and toggles it on every rising edge of P1, so the first cycle
+after RST_N's release uses B, and the model's cycle 0 is the chip's second cycle after release
+(savquad datasheet, Trim). A capacitor's state s is the output it gives when connected straight.
 Signals are relative to VREF, so x = 0.35 is an input at 0.35 of full scale and y is the decision
 (+1 or -1). In each cycle we do three things:
 
@@ -230,3 +234,48 @@ second.
 These come from nominal blocks with the mismatch put into ``cib``, not from the block benches.
 The model's tests require at most 4 LSB from the exact code and an image under -85 dBc after
 trim, because one LSB alone leaves an image below the record's floor.
+
+The record's first cycle and the instant of x both set the reading's sign. Each record of
+``trim.bins`` starts on cycle 0, a capacitor-A cycle (on the chip, the second cycle after RST_N's
+release), and takes x at the loop's sampling instant.
+The image and tone bins (2,036 and 2,060) sum to half the record, so every cycle that the start
+moves turns the reading by pi, and a record that starts on a B cycle reads the opposite sign.
+The table and the figures below come from runs of the model of commit 6d1aea5 with nominal blocks at 65 dB
+gains and CiB at code 16 off CiA by the fraction shown. Each moved only the record's first cycle
+(the loop still starting from reset on cycle 0) or the instant at which the reading takes x; the
+loop and its input stayed as ``trim.search`` runs them. The images are ``image_dbc`` at the code
+found.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CiB against CiA
+     - Image at code 16
+     - Record from cycle 0 (A)
+     - Record from cycle 1 (B)
+     - Record from cycle 2 (A)
+   * - +0.1%
+     - -93.1 dBc
+     - code 14, -93.5 dBc
+     - code 31, -77.4 dBc
+     - code 13
+   * - -0.1%
+     - -90.7 dBc
+     - code 19, -93.8 dBc
+     - code 0, -76.3 dBc
+     - code 17
+   * - +0.3%
+     - -85.0 dBc
+     - code 9, -93.3 dBc
+     - code 31, -75.2 dBc
+     - code 8
+
+The reference, the tone of x - y, is small beside the tone of x, so an x taken early turns it.
+At +0.3% and code 16 the reading is +1.41e-3 with x at the sampling instant, +5.29e-3 with x
+0.4 ns earlier and +1.39e-1 at 0.54 ns earlier. At 0.56 ns earlier it is -5.26e-2, and at 0.6
+and 1.0 ns earlier -1.41e-2 and -1.70e-3: between 0.54 and 0.56 ns the tone of x - y passes
+through zero and the reading reverses. At -0.1% it reverses between the same two instants. Taken
+later, at 2, 5, 11.68, 15, 20 and 23.36 ns after the sampling instant, the reading at +0.3% stays
+positive (+3.0e-4 down to +2.3e-5). The search on an x taken 5.84, 11.68 and 17.52 ns late finds
+the same code as on x at the sampling instant at +0.1%, -0.1%, +0.3%, -0.3% and +0.5% (14, 19,
+9, 23 and 5); 23 ns late it finds 10 in place of 9 at +0.3% and the same code in the other four.
