@@ -752,10 +752,8 @@ Loop model, Trim:
 
 - The record's first cycle. The image and tone bins sum to half the record, so every cycle that
   the record's start moves turns the reading by pi. A record that starts one cycle off, on a
-  capacitor-B cycle, reads the opposite sign, and the search runs to an end stop. On nominal blocks
-  with 65 dB gains and CiB at code 16 off by +0.1%, -0.1% and +0.3%, records that start on A find
-  codes 14, 19 and 9 and an image of -93.3 to -93.8 dBc, and records that start on B find 31, 0
-  and 31 and -77.4, -76.3 and -75.2 dBc, against -93.1, -90.7 and -85.0 dBc untrimmed.
+  capacitor-B cycle, reads the opposite sign. In the model a start on B drives the search to an
+  end stop in each case run and leaves the image 9.8 to 15.7 dB above the untrimmed one.
 - The instant of x. The tone of x - y is small beside that of x, so an x taken early turns it.
   The reading keeps its sign with x taken up to 0.54 ns before the sampling instant, reverses
   from 0.56 ns before, where the tone of x - y passes through zero, and keeps its sign at every

@@ -3,20 +3,18 @@ Loop model
 
 The model is savquad's loop written as a charge-level difference equation, one line per clock
 cycle, with the sequencer's capacitor swaps and polarity flips counted from a capacitor-A cycle
-(Ideal loop). Every
-effect that makes the chip differ from the ideal loop enters through one named block parameter. A
-parameter set describes one corner and one mismatch sample, and every figure that the
-specification takes from the model (SNDR, image, ripple spur and the capacitor rows) is computed
-from one such set.
+(Ideal loop). Every effect that makes the chip differ from the ideal loop enters through one named
+block parameter. A parameter set describes one corner and one mismatch sample, and every figure
+that the specification takes from the model (SNDR, image, ripple spur and the capacitor rows) is
+computed from one such set.
 
 Ideal loop
 ----------
 
 Cycle n uses capacitor k = n mod 2 of each stage (A on even cycles, B on odd ones) with polarity
-p(n) = +1, +1, -1, -1. Cycle 0 starts from the reset state on capacitor A. On the chip the
-sequencer holds SEL at 0 in reset and toggles it on every rising edge of P1, so the first cycle
-after RST_N's release uses B, and the model's cycle 0 is the chip's second cycle after release
-(savquad datasheet, Trim). A capacitor's state s is the output it gives when connected straight.
+p(n) = +1, +1, -1, -1. Cycle 0 starts from the reset state on capacitor A. The chip's first cycle
+after RST_N's release uses B (savquad datasheet, Trim), so the model's cycle 0 is the chip's
+second cycle after release. A capacitor's state s is the output it gives when connected straight.
 Signals are relative to VREF, so x = 0.35 is an input at 0.35 of full scale and y is the decision
 (+1 or -1). In each cycle we do three things:
 
@@ -236,15 +234,14 @@ The model's tests require at most 4 LSB from the exact code and an image under -
 trim, because one LSB alone leaves an image below the record's floor.
 
 The record's first cycle and the instant of x both set the reading's sign. Each record of
-``trim.bins`` starts on cycle 0, a capacitor-A cycle (on the chip, the second cycle after RST_N's
-release), and takes x at the loop's sampling instant.
+``trim.bins`` starts on cycle 0, a capacitor-A cycle, and takes x at the loop's sampling instant.
 The image and tone bins (2,036 and 2,060) sum to half the record, so every cycle that the start
-moves turns the reading by pi, and a record that starts on a B cycle reads the opposite sign.
-The table and the figures below come from runs of the model of commit 6d1aea5 with nominal blocks at 65 dB
-gains and CiB at code 16 off CiA by the fraction shown. Each moved only the record's first cycle
-(the loop still starting from reset on cycle 0) or the instant at which the reading takes x; the
-loop and its input stayed as ``trim.search`` runs them. The images are ``image_dbc`` at the code
-found.
+moves turns the reading by pi, and a record that starts on a B cycle reads the opposite sign. The
+table and the figures below come from runs of the model of commit 6d1aea5 with nominal blocks at
+65 dB gains and CiB at code 16 off CiA by the fraction shown. Each moved only the record's first
+cycle (the loop still starting from reset on cycle 0) or the instant at which the reading takes x;
+the loop and its input stayed as ``trim.search`` runs them. The images are ``image_dbc`` at the
+code found.
 
 .. list-table::
    :header-rows: 1
