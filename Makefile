@@ -7,9 +7,9 @@ SIGNOFF_CONFIGS := $(filter-out signoff/corners.toml signoff/savquad.limits.toml
 
 DRAWN := ota comparator stage1_network bias_mirror
 
-.PHONY: all gmid sequencer layout extract layout_png plots test unit logic flow cases modulator crossings signoff lock clean
+.PHONY: all gmid sequencer events layout extract layout_png plots test unit logic flow cases modulator crossings signoff lock clean
 
-all: gmid sequencer layout extract
+all: gmid sequencer events layout extract
 
 # gm/ID tables that the device sizes quote
 gmid: build/gmid/nmos.csv
@@ -18,8 +18,16 @@ build/gmid/nmos.csv: tools/gmid.py
 
 # sequencer onto kit cells
 sequencer: build/sequencer/sequencer.spice
-build/sequencer/sequencer.spice: rtl/sequencer.sv scripts/synth_sequencer.sh
+build/sequencer/sequencer.spice: rtl/sequencer.sv scripts/synth_sequencer.sh scripts/gate_netlist.py
 	bash scripts/synth_sequencer.sh build/sequencer
+
+# event-driven views of the pure logic, which the whole-circuit benches simulate
+STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+events: build/events/sequencer_events.spice build/events/clock_generator_events.spice
+build/events/sequencer_events.spice: build/sequencer/sequencer.spice scripts/gate_netlist.py spice/clock_generator.spice
+	$(PYTHON) scripts/gate_netlist.py events build/sequencer/sequencer_gates.v $(STDCELL) $@
+build/events/clock_generator_events.spice: spice/clock_generator.spice scripts/gate_netlist.py
+	$(PYTHON) scripts/gate_netlist.py delay spice/clock_generator.spice $(STDCELL) $@
 
 # drawn blocks, and the switch that two of them hold
 layout: $(DRAWN:%=build/layout/%.gds)
@@ -71,7 +79,7 @@ cases:
 
 # whole modulator at the typical corner, with its spectrum
 modulator: all
-	@echo "The whole modulator runs 608 clock cycles on transistors, in segments of 64: about $(MODULATOR_MINUTES) minutes at tt on one core."
+	@echo "The whole modulator runs 576 clock cycles on transistors, its logic as events, in segments of 64: about $(MODULATOR_MINUTES) minutes at tt on one core."
 	@mkdir -p build; log=build/signoff/savquad.sim.modulator/spec/modulator/tt/command.log; \
 	signoff sim signoff/savquad.toml modulator --corner tt > build/modulator.log 2>&1 & sim=$$!; \
 	shown=""; while kill -0 $$sim 2>/dev/null; do \

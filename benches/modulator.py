@@ -1,10 +1,11 @@
-"""Whole savquad on transistors: 96 lead-in and 512 recorded cycles with a 0.35 FS tone, then the model
-on the same cycles from the same start, on the block parameters of the same corner. Prints tone_dbfs,
-agree_db and power_mw."""
+"""Whole savquad on transistors, its pure logic as events: 64 lead-in and 512 recorded cycles with a
+0.35 FS tone, then the model on the same cycles from the same start, on the block parameters of the
+same corner. Prints tone_dbfs, agree_db and power_mw."""
 
 import argparse
 import importlib.util
 import os
+import re
 import subprocess
 import sys
 import threading
@@ -54,9 +55,10 @@ DRIVEN = {"vdda", "vddd", "refp_src", "refn_src", "cm_src", "inp_src", "inn_src"
 DECK = """savquad whole modulator, cycles {first_cycle} to {last_cycle}
 .include "{header}"
 .option {settings}
+.option klu
 .include "{netlist}"
 .include "{kit_cells}"
-.include "{root}/spice/savquad.spice"
+.include "{top}"
 .param vdd={vdd} vddd={vddd}
 {initial}
 * supplies and references through their source impedances
@@ -95,6 +97,8 @@ CLOAD dout_q 0 5f
 
 .control
 set num_threads=1
+* the XSPICE logic would otherwise drop the truncation tolerance to 1
+set xtrtol=15
 set filetype=binary
 save all
 tran 0.1n {length} 0 {max_step} {start_mode}
@@ -106,6 +110,45 @@ write {folder}/state.raw
 
 # supply sources whose charge gives the power
 SOURCES = {"vdda": "i(vdda)", "vddd": "i(vddd)", "vrefp": "i(vrefp)", "vrefn": "i(vrefn)", "vcm": "i(vcms)"}
+
+# The sequencer runs as events in the whole circuit and draws nothing there, so its share of the
+# digital supply comes from its kit cells driven by the run's own P1 and COMP over the first 32
+# recorded cycles, with the clock generator's gates and the output buffer as its loads.
+LOGIC_CYCLES = 32
+SEQUENCER_DECK = """savquad sequencer on its kit cells, for its share of the digital supply
+.include "{header}"
+.include "{netlist}"
+.include "{kit_cells}"
+.param vdd={vdd} vddd={vddd}
+VDDS vdds 0 PWL(0 0 1n {vddd})
+VLOAD vload 0 PWL(0 0 1n {vddd})
+VRST rst_n 0 PWL(0 0 {release} 0 {release_end} {vddd})
+VP1 p1 0 PWL({p1})
+VCOMP comp 0 PWL({comp})
+XSEQ p1 rst_n comp sel pa_pol pb_pol y vdds 0 sequencer
+
+* loads as in the clock generator and the bench
+XSEL1 sel_1 sel vload 0 sg13g2_inv_1
+XSEL2 sel_2 sel 0 vload 0 sg13g2_nor2_1
+XSEL3 sel_3 sel vload 0 sg13g2_dlygate4sd3_1
+XPA1 pa_1 pa_pol vload 0 sg13g2_inv_1
+XPA2 pa_2 0 pa_pol 0 vload 0 sg13g2_a21oi_1
+XPA3 pa_3 0 pa_pol 0 vload 0 sg13g2_a21oi_1
+XPB1 pb_1 pb_pol vload 0 sg13g2_inv_1
+XPB2 pb_2 0 pb_pol 0 vload 0 sg13g2_a21oi_1
+XPB3 pb_3 0 pb_pol 0 vload 0 sg13g2_a21oi_1
+XY1 y_1 y vload 0 sg13g2_inv_1
+XY2 y_2 vload y vload 0 sg13g2_nand2_1
+XY3 y_3 y vload 0 sg13g2_buf_1
+
+.control
+set num_threads=1
+option reltol=1e-3
+tran 0.1n {stop} 0 0.5n uic
+meas tran sequencer_charge integ i(vdds) from={begin} to={stop}
+.endc
+.end
+"""
 
 
 def model_bench():
@@ -167,6 +210,27 @@ def supply_levels():
     return vdd, float(os.environ.get("SIGNOFF_VDDD", vdd))
 
 
+def event_top(folder):
+    """spice/savquad.spice with its pure logic as XSPICE digital models, written to folder.
+
+    The sequencer (cell sequencer_events) and seven of the clock generator's eight stage-2 delay
+    cells (cell clock_generator_events) run as events with the kit cells' Liberty delays in place of
+    276 transistors. Every cell that drives or senses an analog node stays on transistors.
+    """
+    source = ROOT / "spice" / "savquad.spice"
+    text = source.read_text()
+    for instance, cell in ((r"^(XSEQ\s.*\s)sequencer\s*$", "sequencer_events"),
+                           (r"^(\+.*\s)clock_generator\s*$", "clock_generator_events")):
+        text, count = re.subn(instance, rf"\g<1>{cell}", text, flags=re.M)
+        if count != 1:
+            raise ValueError(f"{source} holds {count} instances that {cell} could replace, not one")
+    text = re.sub(r"^\.include\s+\"?([^\"\s]+)\"?", lambda found: f'.include "{source.parent / found.group(1)}"', text,
+                  flags=re.M)
+    top = folder / "savquad_events.spice"
+    top.write_text(text)
+    return top
+
+
 def write_deck(folder, first, last, total, initial, settings, max_step):
     """Deck of cycles first to last - 1 in its own time, which starts at first * PERIOD."""
     vdd, vddd = supply_levels()
@@ -188,7 +252,7 @@ def write_deck(folder, first, last, total, initial, settings, max_step):
 
     text = DECK.format(
         first_cycle=first, last_cycle=last - 1, kit_cells=Path(os.environ["PDK_ROOT"], KIT_CELLS), header=os.environ["SIGNOFF_HEADER"],
-        netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, settings=settings, max_step=max_step,
+        netlist=os.environ["SIGNOFF_NETLIST"], top=event_top(folder), settings=settings, max_step=max_step,
         vdd=vdd, vddd=vddd, vcm=VCM, half=AMPLITUDE * VREF / 2, minus_half=-AMPLITUDE * VREF / 2, tone=TONE,
         supply=supply, supply_digital=supply_digital, trim=trim, reset=reset, delay=delay, phase=f"{phase:.9f}",
         start=START, high=PERIOD / 2 - 100e-12, period=PERIOD, length=f"{end - offset:.12e}", start_mode=mode,
@@ -246,10 +310,51 @@ def run_segment(folder, first, last, total, initial, settings, max_step):
     return text, (names, kinds, table, offset, reached * PERIOD), reached
 
 
+def edge_pwl(times, values, supply, ramp=100e-12):
+    """PWL pairs that redraw a logic waveform from its mid-supply crossings, with ramps of 100 ps."""
+    high = values > supply / 2
+    pairs = [(0.0, supply if high[0] else 0.0)]
+    for index in np.nonzero(high[1:] != high[:-1])[0]:
+        crossing = times[index] + (times[index + 1] - times[index]) * (supply / 2 - values[index]) / (
+            values[index + 1] - values[index])
+        start = max(crossing - ramp / 2, pairs[-1][0] + 1e-12)
+        pairs += [(start, 0.0 if high[index + 1] else supply), (start + ramp, supply if high[index + 1] else 0.0)]
+    text = [f"{time:.9e} {value:.4f}" for time, value in pairs]
+    return "\n+ ".join(" ".join(text[index:index + 4]) for index in range(0, len(text), 4))
+
+
+def sequencer_power(folder, times, p1, comp, first):
+    """Mean power in watts that the sequencer's kit cells draw from VDDD over LOGIC_CYCLES cycles from
+    cycle first, driven by the run's P1 and COMP, after two cycles of reset that set its flip-flops."""
+    vdd, vddd = supply_levels()
+    lead = 2 * PERIOD
+    window = (times >= cycle_start(first) - lead) & (times <= cycle_start(first + LOGIC_CYCLES))
+    if times[0] > cycle_start(first) - lead or times[-1] < cycle_start(first + LOGIC_CYCLES):
+        raise ValueError("the run does not cover the sequencer's cycles")
+    local = times[window] - (cycle_start(first) - lead)
+    run = folder / "sequencer"
+    run.mkdir(parents=True, exist_ok=True)
+    deck = run / "sequencer.sp"
+    deck.write_text(SEQUENCER_DECK.format(
+        header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+        kit_cells=Path(os.environ["PDK_ROOT"], KIT_CELLS), vdd=vdd, vddd=vddd,
+        release=f"{PERIOD:.6e}", release_end=f"{PERIOD + 100e-12:.6e}",
+        p1=edge_pwl(local, p1[window], vddd), comp=edge_pwl(local, comp[window], vddd),
+        begin=f"{lead:.6e}", stop=f"{local[-1]:.6e}"))
+    with open(run / "sequencer.log", "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], stdout=stream, stderr=subprocess.STDOUT, cwd=run)
+    text = (run / "sequencer.log").read_text(errors="replace")
+    found = re.search(r"(?m)^sequencer_charge\s*=\s*([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)", text)
+    if done.returncode != 0 or not found:
+        raise ValueError(f"the sequencer's deck failed; see {run / 'sequencer.log'}")
+    charge = float(found[1])
+    return measure.source_power({"sequencer": (vddd, charge)}, local[-1] - lead)["sequencer"]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--cycles", type=int, default=512, help="recorded cycles")
-    parser.add_argument("--lead-in", type=int, default=96)
+    parser.add_argument("--lead-in", type=int, default=64)
     parser.add_argument("--settings", default=SETTINGS, help="simulator options, for comparing settings")
     parser.add_argument("--recovery-settings", default=RECOVERY_SETTINGS, help="simulator options after a stop")
     parser.add_argument("--max-step", type=float, default=MAX_STEP, help="largest time step in seconds")
@@ -302,9 +407,9 @@ def main():
         local = table[:, names.index("time")]
         keep = local < until - offset if reached < total else slice(None)
         columns = [table[:, names.index(name)] for name in ("v(dout)", "v(xdut.v1p)", "v(xdut.v1n)",
-                                                            "v(xdut.v2p)", "v(xdut.v2n)")]
+                                                            "v(xdut.v2p)", "v(xdut.v2n)", "v(xdut.p1)", "v(xdut.comp)")]
         pieces.append(np.column_stack([local[keep] + offset, columns[0][keep], (columns[1] - columns[2])[keep],
-                                       (columns[3] - columns[4])[keep]]))
+                                       (columns[3] - columns[4])[keep], columns[5][keep], columns[6][keep]]))
         low, high = max(record_from, offset), min(record_to, until)
         if high > low:
             for name, vector in SOURCES.items():
@@ -325,6 +430,10 @@ def main():
     levels_of = {"vdda": vdd, "vddd": vddd, "vrefp": 0.85, "vrefn": 0.25, "vcm": VCM}
     supplies = {name: (levels_of[name], charges[name]) for name in SOURCES}
     powers = measure.source_power(supplies, window)
+    try:
+        powers["sequencer"] = sequencer_power(folder, times, joined[:, 4], joined[:, 5], args.lead_in)
+    except ValueError as error:
+        sys.exit(f"modulator: {error}")
 
     # the model, on this corner's block parameters, starts where reset releases the integrators
     if args.lead_in <= RELEASE:

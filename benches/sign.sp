@@ -34,8 +34,8 @@ VRST rst_src 0 PWL(0 0 {start+20.75*period} 0 {start+20.75*period+100p} {vddd})
 XBRST rst_n rst_src vddd 0 sg13g2_buf_1
 
 XCLK clk sel pa_pol pb_pol y rst_n p1 p1b p1e p2 p2b p2e strobe d d_n db db_n
-+ a1s a1sb a1x a1xb b1s b1sb b1x b1xb a2s a2sb a2x a2xb b2s b2sb b2x b2xb vddd 0 clock_generator
-XSEQ p1 rst_n comp sel pa_pol pb_pol y vddd 0 sequencer
++ a1s a1sb a1x a1xb b1s b1sb b1x b1xb a2s a2sb a2x a2xb b2s b2sb b2x b2xb vddd 0 clock_generator_events
+XSEQ p1 rst_n comp sel pa_pol pb_pol y vddd 0 sequencer_events
 
 VT4 trim4 0 PWL(0 0 10n {vdd})
 VT0 trim0 0 0
@@ -46,13 +46,17 @@ XI2 v1p v1n vrefp vrefn vcm vcmi v2p v2n cmc2 p1 p1b p1e p2 p2b p2e d d_n db db_
 + a2s a2sb a2x a2xb b2s b2sb b2x b2xb vbp2 vbpc2 vbnc2 vbn2 vdda 0 integrator2
 XCMP v2n v2p strobe comp comp_b vdda 0 comparator
 
+.option klu
+
 .control
-* reltol 1e-3 moved the stage outputs by about 1 mV against 1e-4 in the first cycles
-option reltol=1e-3
+* The XSPICE logic would otherwise drop the truncation tolerance to 1. ngspice's reset restores
+* the deck's options, so the run's own are set after each one.
+set xtrtol=15
 save v(v1p) v(v1n) v(v2p) v(v2n) v(y) v(comp)
 * input +0.1 V, then -0.1 V
 alterparam xin = 0.1
 reset
+option method=trap reltol=1e-3 trtol=15
 tran 0.1n 940n 0 0.5n uic
 let v1 = v(v1p) - v(v1n)
 let v2 = v(v2p) - v(v2n)
@@ -61,6 +65,7 @@ wrdata sign_positive.txt v1 v2 v(y) v(comp)
 destroy all
 alterparam xin = -0.1
 reset
+option method=trap reltol=1e-3 trtol=15
 tran 0.1n 940n 0 0.5n uic
 let v1 = v(v1p) - v(v1n)
 let v2 = v(v2p) - v(v2n)

@@ -30,8 +30,8 @@ VRST rst_src 0 PWL(0 0 {start+31.75*period} 0 {start+31.75*period+100p} {vddd})
 XBRST rst_n rst_src vddd 0 sg13g2_buf_1
 
 XCLK clk sel pa_pol pb_pol y rst_n p1 p1b p1e p2 p2b p2e strobe d d_n db db_n
-+ a1s a1sb a1x a1xb b1s b1sb b1x b1xb a2s a2sb a2x a2xb b2s b2sb b2x b2xb vddd 0 clock_generator
-XSEQ p1 rst_n comp sel pa_pol pb_pol y vddd 0 sequencer
++ a1s a1sb a1x a1xb b1s b1sb b1x b1xb a2s a2sb a2x a2xb b2s b2sb b2x b2xb vddd 0 clock_generator_events
+XSEQ p1 rst_n comp sel pa_pol pb_pol y vddd 0 sequencer_events
 
 VT4 trim4 0 PWL(0 0 200n {vdd})
 VT0 trim0 0 0
@@ -42,9 +42,13 @@ XI2 v1p v1n vrefp vrefn vcm vcmi v2p v2n cmc2 p1 p1b p1e p2 p2b p2e d d_n db db_
 + a2s a2sb a2x a2xb b2s b2sb b2x b2xb vbp2 vbpc2 vbnc2 vbn2 vdda 0 integrator2
 XCMP v2n v2p strobe comp comp_b vdda 0 comparator
 
+.option klu
+
 .control
-* 20 mV is judged, so reltol 1e-3 serves and halves the run
-option reltol=1e-3
+* 20 mV is judged, so trapezoidal steps at reltol=1e-3 and a truncation tolerance of 15 serve, as
+* in the modulator bench. The XSPICE logic would otherwise drop that tolerance to 1.
+option method=trap reltol=1e-3 trtol=15
+set xtrtol=15
 save v(v1p) v(v1n) v(v2p) v(v2n) v(xi1.sump) v(xi1.sumn) v(xi2.sump) v(xi2.sumn)
 tran 0.1n 2341.4n 0 0.5n uic
 let cm1 = (v(v1p) + v(v1n)) / 2

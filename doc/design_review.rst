@@ -213,3 +213,12 @@ added the two cases at the end.
      - margin
      - savquad datasheet, Trim, names both.
      - model runs (Loop model, Trim)
+   * - Logic and switches set the whole circuit's time
+     - 1,032 MOS at every Newton iteration, 220 in the kit-cell sequencer and 304 in the clock
+       generator; CI took 180 minutes on a docs-only change, past the 120 a landing allows.
+     - blocks CI
+     - In the whole-circuit benches the sequencer and seven of the eight stage-2 delay cells run as
+       XSPICE digital models with the kit's Liberty delays, with ``set xtrtol=15`` and KLU; the
+       sequencer's power comes from its kit cells on the run's own P1 and COMP. The bootstrapped
+       switches stay as they are.
+     - 64-cycle comparisons (README, run time); CI's minutes

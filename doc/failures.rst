@@ -307,3 +307,18 @@ Comparator noise from a .noise run at the latch's operating point
    drains, because a latch has no stable small-signal point and at DC the pair sits in triode. The
    bench now takes one input device with its tail as in the integration phase, into a 5 kohm load,
    and integrates its input-referred noise over 1 MHz to 1 GHz, which gives 292 uV at tt.
+
+CI past the 120 minutes of a landing
+   A change to the documents alone did not land: its CI ran past 120 minutes. Here, on a clean clone
+   with an empty HOME, the same CI took 180 minutes. The whole-circuit runs took 137.7 to 140.2
+   minutes a corner against 88.0 to 94.5 on eb32245 with the same figures to the last digit, and
+   start-up, the sign runs and ss_cold's whole circuit ran out of their time. The cause was the
+   work: about 1,030 MOS evaluated at every Newton iteration in every whole-circuit run, with the
+   block benches beside them, on a machine that ran them about 1.5 times slower. The sequencer and
+   seven stage-2 delay cells, pure logic, now run as XSPICE digital models in the whole-circuit
+   benches, with KLU, and the lead-in is 64 cycles.
+
+Options lost at ngspice's reset
+   The sign bench set reltol=1e-3 in its control block and then called reset before each run.
+   reset restores the deck's options, so both runs went at the header's gear and reltol=1e-4,
+   about 400 time points a cycle. The bench now sets its options after each reset.

@@ -102,18 +102,23 @@ def test_only_segments_after_a_stop_take_the_recovery_settings_and_a_shorter_ste
     assert bench.RECOVERY_SETTINGS != bench.SETTINGS
 
 
-VECTORS = ["v(dout)", "v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.v2p)", "v(xdut.v2n)",
+VECTORS = ["v(dout)", "v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.v2p)", "v(xdut.v2n)", "v(xdut.p1)", "v(xdut.comp)",
            "i(vdda)", "i(vddd)", "i(vrefp)", "i(vrefn)", "i(vcms)"]
 
 
 def whole_run_ngspice(command, stdout, stderr, cwd):
+    if command[-1] == "sequencer.sp":
+        # 1 pC from the sequencer's supply over its 32 cycles
+        stdout.write("sequencer_charge    =  -1.00000e-12 from=  4.67290e-08 to=  7.94393e-07\n")
+        return type("Done", (), {"returncode": 0})()
     stdout.write("Transient timepoints = 100\nTransient iterations = 400\n")
     deck = (Path(cwd) / "modulator.sp").read_text()
     length = float(deck.split("\ntran 0.1n ")[1].split()[0])
     times = np.linspace(0, length, 4000)
     # DOUT high in even cycles, low in odd ones
     dout = np.where(np.floor((times - bench.START) / bench.PERIOD) % 2 == 0, 1.2, 0.0)
-    rows = np.column_stack([times, dout] + [0.1 + 0 * times] * 4 + [-1e-3 + 0 * times] * 5)
+    p1 = np.where((times - bench.START) % bench.PERIOD < bench.PERIOD / 2, 1.2, 0.0)
+    rows = np.column_stack([times, dout] + [0.1 + 0 * times] * 4 + [p1, dout] + [-1e-3 + 0 * times] * 5)
     names = "".join(f"\t{k + 1}\t{name}\t{'voltage' if name[0] == 'v' else 'current'}\n"
                     for k, name in enumerate(VECTORS))
     header = ("Title: fake\nPlotname: Transient Analysis\nFlags: real\n"
@@ -168,3 +173,23 @@ def test_the_bench_runs_whole_on_a_stand_in_for_ngspice(tmp_path, monkeypatch, c
     for figure in ("tone_dbfs", "agree_db", "power_mw", "run_minutes", "points_per_cycle", "segment_stops"):
         assert f"\n{figure} = " in "\n" + printed
     assert "segment_stops = 0" in printed and "points_per_cycle = 1.6" in printed
+    # 1 pC at 1.2 V over 32 cycles of 23.364 ns
+    assert "power_sequencer_mw = 0.0016" in printed
+
+
+def test_logic_edges_are_redrawn_at_their_mid_supply_crossings():
+    times = np.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9])
+    values = np.array([0.0, 0.2, 1.0, 1.2, 0.0])
+    pairs = [float(word) for line in bench.edge_pwl(times, values, 1.2).split("\n") for word in line.lstrip("+ ").split()]
+    pairs = list(zip(pairs[0::2], pairs[1::2]))
+    # rising through 0.6 V at 1.5 ns, falling at 3.5 ns, each as a 100 ps ramp about the crossing
+    assert pairs[0] == (0.0, 0.0)
+    assert pairs[1] == pytest.approx((1.45e-9, 0.0)) and pairs[2] == pytest.approx((1.55e-9, 1.2))
+    assert pairs[3] == pytest.approx((3.45e-9, 1.2)) and pairs[4] == pytest.approx((3.55e-9, 0.0))
+    assert len(pairs) == 5
+
+
+def test_the_sequencer_deck_needs_the_cycles_it_averages(tmp_path):
+    times = np.linspace(0, bench.cycle_start(80), 1000)
+    with pytest.raises(ValueError):
+        bench.sequencer_power(tmp_path, times, times * 0, times * 0, 64)

@@ -175,13 +175,18 @@ polarity bit toggling while its capacitor is in use fails logic_bench.
 ### Whole circuit
 
 The modulator bench runs the whole macro on transistors (both OTAs, bias, comparator, 32
-bootstrapped switches, clock generator and the kit-cell sequencer, about 1,030 MOS) for 96 lead-in
-and 512 recorded cycles with a 0.35 FS tone at 10.7836 MHz, then runs the loop model on the same
-input from the cycle where reset releases the integrators. RST_N is held low for the first 32
+bootstrapped switches and the clock generator, 744 MOS) for 64 lead-in and 512 recorded cycles
+with a 0.35 FS tone at 10.7836 MHz, then runs the loop model on the same input from the cycle
+where reset releases the integrators. Its pure logic runs as events: the sequencer and seven of
+the clock generator's eight stage-2 delay cells are ngspice's XSPICE digital models with the kit's
+Liberty delays at the corner's digital supply (`make events`, scripts/gate_netlist.py). Every
+cell that drives or senses an analog node stays on transistors. The sequencer's share of the
+power comes from its kit cells in a deck of its own, driven by the run's P1 and COMP over the
+first 32 recorded cycles with the clock generator's gates as loads (power_sequencer_mw). RST_N is held low for the first 32
 cycles after the supply ramp, which the macro needs so that the bias lines settle and the
 integrators start from zero.
 
-The bench runs the 608 cycles in segments of 64 cycles. Each later segment starts from every
+The bench runs the 576 cycles in segments of 64 cycles. Each later segment starts from every
 node's voltage where the one before handed over. A segment that stops on 'timestep too small'
 keeps its cycles up to the last cycle boundary before the stop, four cycles from there run again
 with a shorter largest step (0.4, 0.3, then 0.2 ns), and the run goes on in normal segments. The
@@ -214,7 +219,7 @@ steps below were each compared on the same circuit at tt.
 |---|---|---|
 | gear at reltol=1e-3 (the earlier setting) | 89.8 min for 608 cycles at tt, 320 points and 4.3 iterations per point a cycle | reference for the steps below |
 | trapezoidal steps at reltol=1e-3 | 62.6 min for 608 cycles at tt, 196 points and 4.9 iterations per point a cycle; tone 0.005 dB from the gear run | 30% saved; in a 64-cycle run at tt the decisions matched a gear run at reltol=1e-4 for the first 28 active cycles, with stage 1 within 0.93 mV and stage 2 within 3.1 mV at every cycle end; they part after cycle 58, where stage 2 sat at -0.6 mV against +2.6 mV, a toss-up for the comparator |
-| sequencer as XSPICE gates (dropped) | 16-cycle run at tt: 6,843 time points against 2,816, 26,800 Newton iterations against 13,281 | twice as slow, although 220 MOS fewer |
+| sequencer as XSPICE gates (dropped) | 16-cycle run at tt: 6,843 time points against 2,816, 26,800 Newton iterations against 13,281 | twice as slow, although 220 MOS fewer, because any XSPICE device drops the truncation tolerance to 1 (see `set xtrtol` below) |
 | RC stage-2 select delay (dropped) | 64 cycles at ff_cold: 167 time points a cycle against 190 with the delay cells | 12% fewer points, but the runs stopped on 'timestep too small' |
 | chgtol=1e-15 (dropped) | 64 cycles at tt: 346 time points a cycle against 177 | the stops went away, at twice the time |
 | estimated wire loads on the clock generator's lines | CI's run, table above | the stops went on: tt stopped in cycle 232, ss_cold in cycle 472 |
@@ -231,6 +236,11 @@ steps below were each compared on the same circuit at tt.
 | trtol=30 (dropped) | 608-cycle run at tt | stopped five times in its first 84 cycles and took 14.5 min to cycle 84, where the former setting took 10.4 min for 64 cycles beside it |
 | Newton limit itl4=5 with trtol=15 (dropped) | the same 24 cycles | the same 3,285 points and 19,860 iterations as without it |
 | the drawn blocks' configurations one after another on two cores and the models configuration on six, so that no more simulations ran than cores (dropped) | CI's run of the circuit of f837db5 with that schedule: the 64-cycle segments took 10.5 to 11 minutes from first to last, and ss_cold needed 111.3 minutes; the whole run had not ended after 136 minutes | slower: before, up to 14 simulations shared the 8 cores for the first 40 minutes but the whole-circuit runs then had the machine nearly to themselves (7 to 10 minute segments); spread out, the other benches slowed every segment. Each run waits on memory as well as on its core, so the total work beside the whole-circuit runs counts, not their number |
+
+| sequencer as XSPICE digital models with the kit's Liberty delays, with `set xtrtol=15` | cycles 0 to 63 at tt (reset released at 32), four runs side by side: 337.6 s, 9,061 points and 46,810 iterations against 424.9 s, 8,669 and 47,006 | 21% saved; all 63 decisions equal; at every cycle end stage 1 within 4.7 mV and stage 2 within 15.1 mV. The difference starts in the first active cycle: driven by the bridge's edge, the transistor chain of stage-2 delay cells switched the stage-2 selects 0.33 ns earlier |
+| `.option klu` | the same four runs: 411.5 s against 424.9 s, and 323.8 s against 337.6 s with the events | 3 to 4% saved; decisions equal, stages within 0.1 mV |
+| seven of the eight stage-2 delay cells as one XSPICE delay, their Liberty delays summed | cycles 0 to 63 at tt, beside the events run with KLU: 268.4 s against 292.4 s | 8% saved; all 63 decisions equal to the all-transistor run; stage 2's selects fell 4.659 ns into cycle 32, against 4.630 ns on transistors |
+| lead-in of 64 cycles instead of 96 | 576 cycles in place of 608 | 5% fewer cycles; the record still starts 32 cycles after reset is released, past the start-up row's cycles (45 to 53 from the supply ramp in CI on eb32245) |
 
 The 64-cycle comparisons ran with other simulations side by side on this 8-core machine, so their
 minutes are only comparable with each other. The 608-cycle runs of the lower rows were made by
@@ -249,12 +259,11 @@ In CI at trtol=15 with the other benches spread over the whole run, every segmen
 spent 9.7 ms loading the matrix per Newton iteration (235 s of 267 s), about 9.5 us for each of
 the 1,020 MOS, with six other runs beside them, against about 4 us for a run alone measured
 earlier, so the load beside the whole circuit sets much of its pace.
-The run is slow because the circuit holds about 1,020 MOS and every one of them is evaluated at
-every Newton iteration. Half of them are logic (clock generator 304, kit-cell sequencer 220, of
-which its five flip-flops are 160), and a third sit in the 32 bootstrapped switches (352), eight
-of which switch a fixed level (VCM). No setting tried above cuts more than a fifth, so the next
-cuts must come from the circuit: a leaner bootstrapped switch, a plain switch
-where the level is fixed, and fewer devices in the sequencer's flip-flops.
+Every MOS is evaluated at every Newton iteration. With the sequencer (220 MOS) and seven delay
+cells (56) as events, 744 remain in the macro: the 32 bootstrapped switches (352), the rest of the
+clock generator (248), and the OTAs, bias mirror, comparator, plain switches, trim array and DAC
+(144). The events and KLU together took 30% off a 64-cycle run. The next cuts would have to come from the circuit: a leaner bootstrapped switch, or a plain
+switch where the level is fixed.
 
 ## Layout
 
