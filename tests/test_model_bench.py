@@ -50,3 +50,11 @@ def test_settling_residue_follows_the_closed_loop_bandwidth():
     residue = bench.settling_residue(100e6, 1)
     assert residue == pytest.approx(math.exp(-2 * math.pi * 100e6 * bench.FEEDBACK[1] * bench.WINDOW))
     assert bench.settling_residue(200e6, 1) < residue ** 1.9
+
+
+def test_the_gain_substitutions_find_the_psrr_bench(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    source = bench.ROOT / "benches" / "ota_psrr.sp"
+    for substitutions in (bench.GAIN, bench.GAIN + bench.STAGE2_BIAS):
+        text = bench.compose(source, "h.spice", "n.spice", substitutions)
+        assert "meas ac ugf_hz when gain_db=0" in text and "at=10.7meg" not in text

@@ -6,6 +6,8 @@ model bench: stage-1 input and DAC branches, charge into the held summing nodes
 
 * Floating plates between phases get 1 Tohm to ground for the operating point.
 .option rshunt=1e12
+* Unlike the trim bench, the operating point keeps ngspice's full sequence: the floating plates
+* start from where it leaves them, and going straight to the transient op moved Cs1 by 0.6 fF.
 
 .param common=0.55 xin=0 dac=0
 
@@ -80,7 +82,7 @@ foreach run 1 2 3 4
     alterparam dac = 0
   end
   reset
-  tran 20p 24n
+  tran 20p 24n 0 0.2n
   meas tran q_before find v(charge) at=11.5n
   meas tran q_after find v(charge) at=23.5n
   let delta = q_after - q_before

@@ -29,6 +29,8 @@ set num_threads=1
 
 * Each trial is one decision from reset, 1.9 ns after the strobe. The search runs only if -40 and
 * +40 mV give opposite decisions, then halves the interval eleven times (about 40 uV).
+* Steps may grow to 50 ps in the 5 ns of reset, and the error control keeps them short while the
+* latch regenerates. The offset came out the same at tt, ss_cold and the first mismatch sample.
 set lower = -40e-3
 set upper = 40e-3
 set flips = 0
@@ -37,7 +39,7 @@ foreach trial $lower $upper
   let low = 0.55 - $trial/2
   alter vshiftp dc = $&high
   alter vshiftn dc = $&low
-  tran 5p 6.9n
+  tran 5p 6.9n 0 50p
   meas tran outp_end find v(outp) at=6.9n
   meas tran outn_end find v(outn) at=6.9n
   let flips = $flips + (outp_end gt outn_end)*(1 + ($trial gt 0))
@@ -53,7 +55,7 @@ if $flips = 2
     let low = 0.55 - $middle/2
     alter vshiftp dc = $&high
     alter vshiftn dc = $&low
-    tran 5p 6.9n
+    tran 5p 6.9n 0 50p
     meas tran outp_end find v(outp) at=6.9n
     meas tran outn_end find v(outn) at=6.9n
     if outp_end > outn_end

@@ -89,7 +89,7 @@ foreach run 1 2 3 4
     alterparam dac = 0
   end
   reset
-  tran 20p 24n
+  tran 20p 24n 0 0.2n
   meas tran q_before find v(charge) at=11.5n
   meas tran q_after find v(charge) at=23.5n
   let delta = q_after - q_before
@@ -108,7 +108,7 @@ foreach run a b
     alterparam sel_b = 1
   end
   reset
-  tran 0.1n 60n
+  tran 0.1n 60n 0 1n
   meas tran q0 find v(charge) at=20n
   meas tran q1 find v(charge) at=40n
   meas tran q2 find v(charge) at=60n
