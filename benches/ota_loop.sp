@@ -203,17 +203,20 @@ let error3 = abs(ocm3 - vcm_clocked_v)
 let ocm_error_mv = 1000*max(error1, max(error2, error3))
 print ocm_error_mv
 
-* The AC runs take their operating point from a pseudo-transient of 1 ms in 50 ns steps alone.
+* The AC runs take their operating point from a pseudo-transient of 400 us in 50 ns steps alone.
 * Newton's iteration with gmin and source stepping found it on the schematic but not with the
 * OTAs extracted. On the schematic the two ways agree within 0.02 mV on every CMC node and
-* output. Steps of 1 us left the differential modes up to 115 mV off at ss_hot. A reset restores
-* the default, so it is set after each one.
+* output. Steps of 1 us left the differential modes up to 115 mV off at ss_hot. Against 1 ms,
+* 400 us moved no CMC node or output by more than 0.011 mV at tt and ss_cold, and 200 us moved
+* them by up to 0.19 mV. A reset restores the default, so it is set after each one.
+* Each AC run has its own reset and pseudo-transient because ac leaves its small-signal solution
+* as the next starting point, from which 2 us left the outputs 260 mV off.
 * voltage injection, with the forward half of the common-mode loop
 alterparam clocks=0
 alterparam vinj=1
 alterparam cmcinj=1
 reset
-optran 0 0 0 50n 1m 0
+optran 0 0 0 50n 400u 0
 ac dec 40 100k 10g
 set vplot = $curplot
 
@@ -223,7 +226,7 @@ alterparam cmcinj=0
 alterparam iinj=1
 alterparam cmoinj=1
 reset
-optran 0 0 0 50n 1m 0
+optran 0 0 0 50n 400u 0
 ac dec 40 100k 10g
 set iplot = $curplot
 
@@ -232,13 +235,13 @@ alterparam iinj=0
 alterparam cmoinj=0
 alterparam reginj=1
 reset
-optran 0 0 0 50n 1m 0
+optran 0 0 0 50n 400u 0
 ac dec 40 100k 10g
 set rvplot = $curplot
 alterparam reginj=0
 alterparam regcur=1
 reset
-optran 0 0 0 50n 1m 0
+optran 0 0 0 50n 400u 0
 ac dec 40 100k 10g
 set riplot = $curplot
 setplot $iplot
