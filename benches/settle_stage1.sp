@@ -5,9 +5,17 @@ savquad first integrator alone: settling of the swap in P1 and the integration i
 .include "settle_stage1_sources.inc"
 .param vdd=1.2 vddd=1.2 start=5n
 
+* start
+* The run starts at cycle 20 from the operating point, with the supplies up, and holds reset for
+* five cycles. The start from zero with a 10 ns supply ramp that the bench used before simulated 20
+* more cycles and still released reset with VBN1 10 mV (tt) to 21 mV (ss_cold) short of its value
+* in the analysed window. The switched-capacitor nodes float at DC, so every node gets 1 Tohm to
+* ground, which moves the 5 pF integrating capacitors by less than 1 uV over the run.
+.option rshunt=1e12
+
 * supplies, references, bias
-VDDA vdda 0 PWL(0 0 10n {vdd})
-VDDD vddd 0 PWL(0 0 10n {vddd})
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vddd}
 VREFP refp_src 0 0.85
 RREFP refp_src vrefp 20
 VREFN refn_src 0 0.25
@@ -21,8 +29,8 @@ XDRC vcm 0 cap_cmim w=60u l=60u
 XBIAS ibias vbp1 vbpc1 vbnc1 vbn1 vbp2 vbpc2 vbnc2 vbn2 vcmi vdda 0 bias_mirror
 
 * 0.35 FS tone at 10.7836 MHz through 200 ohm per side
-VINP inp_src 0 SIN(0.55 0.105 10.7836MEG {start} 0 0)
-VINN inn_src 0 SIN(0.55 -0.105 10.7836MEG {start} 0 0)
+VINP inp_src 0 SIN(0.55 0.105 10.7836MEG {start - origin} 0 0)
+VINN inn_src 0 SIN(0.55 -0.105 10.7836MEG {start - origin} 0 0)
 RINP inp_src inp 200
 RINN inn_src inn 200
 
@@ -50,11 +58,22 @@ XDB1X b1x b1x_in vddd 0 sg13g2_inv_4
 XDB1XB b1xb b1xb_in vddd 0 sg13g2_inv_4
 
 * trim at mid-code
-VT4 trim4 0 PWL(0 0 10n {vdd})
+VT4 trim4 0 {vdd}
 VT0 trim0 0 0
 
 XI1 inp inn vrefp vrefn vcm vcmi v1p v1n cmc1 p1 p1b p1e p2 p2b p2e d d_n db db_n
 + a1s a1sb a1x a1xb b1s b1sb b1x b1xb trim0 trim0 trim0 trim0 trim4 vbp1 vbpc1 vbnc1 vbn1 vdda 0 integrator1
+
+* common modes at the start
+* The OTA's common-mode sense capacitors and the summing nodes float at DC. Left alone, the
+* operating point put the outputs near the supply and the summing nodes 0.37 V above VCMI at
+* ss_cold, and the recovery moved VCMI by up to 11 mV in the window. For the operating point
+* alone, CMC is trimmed until the output common mode equals VCM and the summing nodes are held on
+* VCMI, and both are let go within 1 ns, well before the first clock edge.
+VHOLD hold 0 PWL(0 1 1n 0)
+BHOLD 0 cmc1 I = v(hold) * 1m * ((v(v1p) + v(v1n)) / 2 - v(vcm))
+BSUMP 0 xi1.sump I = v(hold) * 1m * (v(vcmi) - v(xi1.sump))
+BSUMN 0 xi1.sumn I = v(hold) * 1m * (v(vcmi) - v(xi1.sumn))
 
 * Stage 2's sampling load
 * Cs2 takes stage 1 in P1 and is cleared in P2, its top plate on VCMI, as in stage2_network. The
@@ -63,7 +82,7 @@ XI1 inp inn vrefp vrefn vcm vcmi v1p v1n cmc1 p1 p1b p1e p2 p2b p2e d d_n db db_
 * mid-swing. A transmission gate on VDDA alone was tried and read 2 to 5 kohm at 0.5 to 0.6 V at
 * ss_cold, and its resistance, different on the two sides, turned the P1E kick into a differential
 * step of 0.3 mV that spoiled the swap's settling.
-VGATE vgate 0 PWL(0 0 10n {vdd + 0.55})
+VGATE vgate 0 {vdd + 0.55}
 XDP1H p1h p1h_in vgate 0 sg13g2_inv_4
 XDP2H p2h p2h_in vgate 0 sg13g2_inv_4
 XLSP v1p p1h l2bp 0 sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=4.08p ps=25.36u pd=25.36u
@@ -80,9 +99,14 @@ XLRN l2tn p2e vcmi 0 sg13_lv_nmos w=6u l=0.13u ng=3 as=0.77p ad=0.77p ps=9.4u pd
 .control
 set num_threads=1
 save v(v1p) v(v1n) v(p2) v(p1e) v(p2e)
-tran 20p 1687.2n 0 0.5n uic
+let stop = 1687.2n - origin
+tran 20p $&stop 0 0.5n
 let v1 = v(v1p) - v(v1n)
 linearize v1 v(p2) v(p1e) v(p2e)
+
+* times from cycle 0, as settle_post.py counts cycles
+let cycle_time = time + origin
+setscale cycle_time
 wrdata settle.txt v1 v(p2) v(p1e) v(p2e)
 .endc
 .end
