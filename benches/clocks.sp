@@ -53,6 +53,8 @@ CB2XB b2xb 0 0.15p
 
 .control
 save clk p1 p1b p1e p2 p2b p2e strobe y d db a1s a1x b1s b1x a2s a2x b2s b2x vddd vddd#branch vddl#branch
+* Keep the default 10 ps largest step. At 15 to 100 ps the stage-2 select delay, which runs
+* through eight delay cells, moved by 2 to 3.6 ps at tt.
 tran 10p 285n
 
 * Thresholds and clock period from the waveforms

@@ -35,7 +35,9 @@ IREPLICA 0 replica 1u
 XREPLICA replica replica 0 0 sg13_lv_nmos w=4u l=0.4u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
 
 .control
-tran 2p 52n
+* A 5 ps largest step moved the decision time by 0.5 ps at most (0.14% at ff_cold) from 2 ps.
+* At 10 ps it moved by 3.3 ps (1%).
+tran 2p 52n 0 5p
 let period = 23.364e-9
 let first = 5e-9
 let strobe2 = first + period
@@ -108,6 +110,8 @@ echo "power_uw = $&power"
 * reset while CLK is low, so every trial starts from the same state. The shifts add to the
 * -10 mV that the stimulus holds there. The search runs only if -50 and +50 mV give
 * opposite decisions (flips is 1 for a high decision at -50 mV plus 2 for one at +50 mV).
+* The trials take a 20 ps largest step, which moved no offset by more than one 24 uV bisection
+* step from 2 ps. At 50 ps two of three samples moved by two steps.
 set lower = -50e-3
 set upper = 50e-3
 set flips = 0
@@ -116,7 +120,7 @@ foreach trial $lower $upper
   let opposite = -shift
   alter vshiftp dc = $&shift
   alter vshiftn dc = $&opposite
-  tran 2p 6.9n
+  tran 2p 6.9n 0 20p
   meas tran outp_end find v(outp) at=6.9n
   meas tran outn_end find v(outn) at=6.9n
   let flips = $flips + (outp_end gt outn_end)*(1 + ($trial gt 0))
@@ -132,7 +136,7 @@ if $flips = 2
     let opposite = -shift
     alter vshiftp dc = $&shift
     alter vshiftn dc = $&opposite
-    tran 2p 6.9n
+    tran 2p 6.9n 0 20p
     meas tran outp_end find v(outp) at=6.9n
     meas tran outn_end find v(outn) at=6.9n
     if outp_end > outn_end
