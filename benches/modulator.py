@@ -210,16 +210,61 @@ def supply_levels():
     return vdd, float(os.environ.get("SIGNOFF_VDDD", vdd))
 
 
-def event_top(folder):
+def subckt_line(text, name):
+    """Words of a subcircuit's .subckt line, its + continuations joined."""
+    found = re.search(rf"^\.subckt\s+{name}\s(?:.*\n\+.*)*.*$", text, flags=re.M | re.I)
+    if not found:
+        raise ValueError(f"no subcircuit {name}")
+    return found[0].replace("\n+", " ").split()[2:]
+
+
+def netlist_text(path):
+    """A netlist with the files it includes written in, as ngspice reads it."""
+    def included(found):
+        name = Path(found[1])
+        return netlist_text(name if name.is_absolute() else Path(path).parent / name)
+    return re.sub(r'^\.include\s+"?([^"\s]+)"?\s*$', included, Path(path).read_text(), flags=re.M | re.I)
+
+
+def state_vectors(netlist):
+    """{parameter: vector in the raw file} for the state of each of the event sequencer's flip-flops.
+
+    A flip-flop on one of the sequencer's ports is read on the net it drives in savquad, and so on
+    the bench's own node where that net is a port of savquad; another is read on its NET_level node.
+    """
+    words = subckt_line(netlist, "sequencer_events")
+    ports = [word for word in words if "=" not in word]
+    states = [word.split("=")[0] for word in words if word.startswith("state_")]
+    top = (ROOT / "spice" / "savquad.spice").read_text()
+    instance = re.search(r"^XSEQ\s+(.*)\s+sequencer\s*$", top, flags=re.M)
+    if not instance:
+        raise ValueError("spice/savquad.spice holds no instance XSEQ of the sequencer")
+    nets = dict(zip((port.lower() for port in ports), instance[1].split()))
+    outer = dict(zip((port.lower() for port in subckt_line(top, "savquad")),
+                     re.search(r"^XDUT\s+(.*)\s+savquad\s*$", DECK, flags=re.M)[1].split()))
+    vectors = {}
+    for state in states:
+        net = state[len("state_"):]
+        if net in nets:
+            inside = nets[net].lower()
+            vectors[state] = f"v({outer[inside]})" if inside in outer else f"v(xdut.{inside})"
+        else:
+            vectors[state] = f"v(xdut.xseq.{net}_level)"
+    return vectors
+
+
+def event_top(folder, states=None):
     """spice/savquad.spice with its pure logic as XSPICE digital models, written to folder.
 
     The sequencer (cell sequencer_events) and seven of the clock generator's eight stage-2 delay
     cells (cell clock_generator_events) run as events with the kit cells' Liberty delays in place of
-    276 transistors. Every cell that drives or senses an analog node stays on transistors.
+    276 transistors. Every cell that drives or senses an analog node stays on transistors. .ic sets
+    no event state, so a later segment's flip-flops start from the states given, {parameter: 0 or 1}.
     """
     source = ROOT / "spice" / "savquad.spice"
     text = source.read_text()
-    for instance, cell in ((r"^(XSEQ\s.*\s)sequencer\s*$", "sequencer_events"),
+    held = "".join(f" {name}={value}" for name, value in sorted((states or {}).items()))
+    for instance, cell in ((r"^(XSEQ\s.*\s)sequencer\s*$", "sequencer_events" + held),
                            (r"^(\+.*\s)clock_generator\s*$", "clock_generator_events")):
         text, count = re.subn(instance, rf"\g<1>{cell}", text, flags=re.M)
         if count != 1:
@@ -231,7 +276,7 @@ def event_top(folder):
     return top
 
 
-def write_deck(folder, first, last, total, initial, settings, max_step):
+def write_deck(folder, first, last, total, initial, settings, max_step, states=None):
     """Deck of cycles first to last - 1 in its own time, which starts at first * PERIOD."""
     vdd, vddd = supply_levels()
     offset = first * PERIOD
@@ -252,7 +297,7 @@ def write_deck(folder, first, last, total, initial, settings, max_step):
 
     text = DECK.format(
         first_cycle=first, last_cycle=last - 1, kit_cells=Path(os.environ["PDK_ROOT"], KIT_CELLS), header=os.environ["SIGNOFF_HEADER"],
-        netlist=os.environ["SIGNOFF_NETLIST"], top=event_top(folder), settings=settings, max_step=max_step,
+        netlist=os.environ["SIGNOFF_NETLIST"], top=event_top(folder, states), settings=settings, max_step=max_step,
         vdd=vdd, vddd=vddd, vcm=VCM, half=AMPLITUDE * VREF / 2, minus_half=-AMPLITUDE * VREF / 2, tone=TONE,
         supply=supply, supply_digital=supply_digital, trim=trim, reset=reset, delay=delay, phase=f"{phase:.9f}",
         start=START, high=PERIOD / 2 - 100e-12, period=PERIOD, length=f"{end - offset:.12e}", start_mode=mode,
@@ -262,12 +307,15 @@ def write_deck(folder, first, last, total, initial, settings, max_step):
     return deck, offset, end
 
 
-def initial_conditions(names, kinds, values):
-    """.ic lines that start the next segment from every node's voltage at one instant."""
+def initial_conditions(names, kinds, values, skipped=()):
+    """.ic lines that start the next segment from every node's voltage at one instant.
+
+    A node in skipped gets none: KLU refuses an .ic on a node that only a bridge drives.
+    """
     lines = ["* every node's voltage where the last segment handed over"]
     for name, kind, value in zip(names, kinds, values):
         node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
-        if kind != "voltage" or "#" in node or node in DRIVEN:
+        if kind != "voltage" or "#" in node or node in DRIVEN or name in skipped:
             continue
         lines.append(f".ic v({node})={value:.9e}")
     return "\n".join(lines) + "\n"
@@ -286,10 +334,10 @@ def handover(first, stopped_at):
     return boundary
 
 
-def run_segment(folder, first, last, total, initial, settings, max_step):
+def run_segment(folder, first, last, total, initial, settings, max_step, states=None):
     """One ngspice run of cycles first to last - 1. Returns its log, the raw table and the cycle it reached."""
     folder.mkdir(parents=True, exist_ok=True)
-    deck, offset, end = write_deck(folder, first, last, total, initial, settings, max_step)
+    deck, offset, end = write_deck(folder, first, last, total, initial, settings, max_step, states)
     log = folder / "modulator.log"
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", str(deck)], stdout=stream, stderr=subprocess.STDOUT, cwd=folder)
@@ -374,6 +422,7 @@ def main():
     blocks_run = BlockRuns(folder / "blocks")
     blocks_run.start()
     initial, stops, level = "", 0, 0
+    held, states = state_vectors(netlist_text(os.environ["SIGNOFF_NETLIST"])), None
     pieces = []
     effort = {"points": 0, "iterations": 0}
     charges = dict.fromkeys(SOURCES, 0.0)
@@ -385,7 +434,7 @@ def main():
         if first == 0:
             last = min(args.segment, total)
         segment = folder / f"segment_{first:04d}"
-        text, run, reached = run_segment(segment, first, last, total, initial, settings, max_step)
+        text, run, reached = run_segment(segment, first, last, total, initial, settings, max_step, states)
         counts = measure.read_counts(text, {"points": "Transient timepoints", "iterations": "Transient iterations"})
         for key in effort:
             effort[key] += counts[key]
@@ -415,7 +464,9 @@ def main():
             for name, vector in SOURCES.items():
                 charges[name] += measure.integral(local, table[:, names.index(vector)], low - offset, high - offset)
         if reached < total:
-            initial = initial_conditions(names, kinds, measure.values_at(names, table, until - offset))
+            values = measure.values_at(names, table, until - offset)
+            initial = initial_conditions(names, kinds, values, [vector for vector in held.values() if "_level" in vector])
+            states = {name: int(values[names.index(vector)] > vddd / 2) for name, vector in held.items()}
         first = reached
         print(f"cycles up to {reached} of {total} done after {(time.monotonic() - began) / 60:.1f} min",
               file=sys.stderr, flush=True)

@@ -322,3 +322,12 @@ Options lost at ngspice's reset
    The sign bench set reltol=1e-3 in its control block and then called reset before each run.
    reset restores the deck's options, so both runs went at the header's gear and reltol=1e-4,
    about 400 time points a cycle. The bench now sets its options after each reset.
+
+Event states lost at the segment handover
+   The first whole run at tt with the sequencer as events read -8.687 dBFS, agree_db 0.4286 and
+   stage 2 swinging to 1.37 VREF, against -9.3332 dBFS and 0.49 VREF on transistors. Every later
+   segment starts from the last one's node voltages through .ic, which sets no XSPICE state, so
+   each segment's flip-flops began at zero and the capacitor sequence broke at every handover
+   (stage 1 jumped to 0.394 V in cycle 64). The event sequencer now takes each flip-flop's starting
+   state as a parameter, the decision register is bridged to a node where the run can read it, and
+   each later segment starts from the states at the handover.

@@ -245,9 +245,17 @@ def event_spice(instances, kit, liberty_folder, clock_generator):
         transition = value(cell, pin, f"{edge}_transition", net)
         return {corner: transition[corner] / libraries[corner].slew_fraction[edge] for corner in LIBERTY}
 
-    lines = [f".subckt {MODULE}_events {' '.join(PORTS + SUPPLIES)}",
+    # Each flip-flop starts from a parameter, so that a run in segments can carry its state over.
+    # A state on no port is also bridged to an analog node, NET_level, where the run can read it.
+    flops = [connected[EVENT_CELLS[cell][2]] for cell, _, connected in instances if EVENT_CELLS[cell][0] == "d_dff"]
+    states = " ".join(f"state_{net.lower()}=0" for net in flops)
+    lines = [f".subckt {MODULE}_events {' '.join(PORTS + SUPPLIES)} {states}",
              f"ain [{' '.join(INPUTS)}] [{' '.join(port.lower() + '_d' for port in INPUTS)}] input_bridge",
              ".model input_bridge adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p)"]
+    hidden = [net for net in flops if net not in PORTS]
+    if hidden:
+        lines.append(f"alevel [{' '.join(hidden)}] [{' '.join(net.lower() + '_level' for net in hidden)}] level_bridge")
+        lines.append(".model level_bridge dac_bridge(out_low=0 out_high={vddd} t_rise=10p t_fall=10p)")
     digital = {port: port.lower() + "_d" for port in INPUTS + OUTPUTS}
     for cell, instance, connected in instances:
         model, pins, output = EVENT_CELLS[cell]
@@ -267,7 +275,7 @@ def event_spice(instances, kit, liberty_folder, clock_generator):
             fall = value(cell, output, "cell_fall", connected[output], related="CLK")
             clear = value(cell, output, "cell_fall", connected[output], related="RESET_B")
             lines.append(f"a{instance} {data} {clock} null {reset} {out} null cell{instance}")
-            lines.append(f".model cell{instance} d_dff(clk_delay=1p set_delay=1p "
+            lines.append(f".model cell{instance} d_dff(ic={{state_{connected[output].lower()}}} clk_delay=1p set_delay=1p "
                          f"reset_delay={per_corner({c: max(1e-3, clear[c] - fall[c]) for c in LIBERTY})} "
                          f"rise_delay={per_corner({c: max(1e-3, rise[c] - early['rise'][c] / 2) for c in LIBERTY})} "
                          f"fall_delay={per_corner({c: max(1e-3, fall[c] - early['fall'][c] / 2) for c in LIBERTY})})")

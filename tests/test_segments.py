@@ -103,7 +103,10 @@ def test_only_segments_after_a_stop_take_the_recovery_settings_and_a_shorter_ste
 
 
 VECTORS = ["v(dout)", "v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.v2p)", "v(xdut.v2n)", "v(xdut.p1)", "v(xdut.comp)",
-           "i(vdda)", "i(vddd)", "i(vrefp)", "i(vrefn)", "i(vcms)"]
+           "v(xdut.sel)", "v(xdut.xseq.decision_level)", "i(vdda)", "i(vddd)", "i(vrefp)", "i(vrefn)", "i(vcms)"]
+NETLIST = """.subckt sequencer_events P1 RST_N COMP SEL PA_POL PB_POL Y VDD VSS state_decision=0 state_sel=0
+.ends sequencer_events
+"""
 
 
 def whole_run_ngspice(command, stdout, stderr, cwd):
@@ -118,7 +121,9 @@ def whole_run_ngspice(command, stdout, stderr, cwd):
     # DOUT high in even cycles, low in odd ones
     dout = np.where(np.floor((times - bench.START) / bench.PERIOD) % 2 == 0, 1.2, 0.0)
     p1 = np.where((times - bench.START) % bench.PERIOD < bench.PERIOD / 2, 1.2, 0.0)
-    rows = np.column_stack([times, dout] + [0.1 + 0 * times] * 4 + [p1, dout] + [-1e-3 + 0 * times] * 5)
+    # SEL held high and the decision low, which the next segment must take over
+    rows = np.column_stack([times, dout] + [0.1 + 0 * times] * 4 + [p1, dout, 1.2 + 0 * times, 0 * times]
+                           + [-1e-3 + 0 * times] * 5)
     names = "".join(f"\t{k + 1}\t{name}\t{'voltage' if name[0] == 'v' else 'current'}\n"
                     for k, name in enumerate(VECTORS))
     header = ("Title: fake\nPlotname: Transient Analysis\nFlags: real\n"
@@ -152,7 +157,8 @@ def test_the_bench_fails_when_the_block_simulations_fail(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setattr(bench.subprocess, "run", whole_run_ngspice)
     monkeypatch.setattr(bench, "BlockRuns", FailedBlocks)
     monkeypatch.setattr(bench.sys, "argv", ["modulator.py", "--lead-in", "40", "--cycles", "88"])
@@ -163,7 +169,8 @@ def test_the_bench_fails_when_the_block_simulations_fail(tmp_path, monkeypatch):
 def test_the_bench_runs_whole_on_a_stand_in_for_ngspice(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setattr(bench.subprocess, "run", whole_run_ngspice)
     monkeypatch.setattr(bench, "BlockRuns", NominalBlocks)
@@ -175,6 +182,10 @@ def test_the_bench_runs_whole_on_a_stand_in_for_ngspice(tmp_path, monkeypatch, c
     assert "segment_stops = 0" in printed and "points_per_cycle = 1.6" in printed
     # 1 pC at 1.2 V over 32 cycles of 23.364 ns
     assert "power_sequencer_mw = 0.0016" in printed
+    # the first segment starts from reset, the next from the flip-flops' states where it took over
+    tops = [(tmp_path / "run" / folder / "savquad_events.spice").read_text() for folder in ("segment_0000", "segment_0064")]
+    assert "sequencer_events\n" in tops[0]
+    assert "sequencer_events state_decision=0 state_sel=1\n" in tops[1]
 
 
 def test_logic_edges_are_redrawn_at_their_mid_supply_crossings():
@@ -193,3 +204,12 @@ def test_the_sequencer_deck_needs_the_cycles_it_averages(tmp_path):
     times = np.linspace(0, bench.cycle_start(80), 1000)
     with pytest.raises(ValueError):
         bench.sequencer_power(tmp_path, times, times * 0, times * 0, 64)
+
+
+def test_the_states_are_found_through_the_netlists_includes(tmp_path):
+    (tmp_path / "events.spice").write_text(NETLIST)
+    (tmp_path / "cells.spice").write_text(f'* cells\n.include "{tmp_path / "events.spice"}"\n')
+    vectors = bench.state_vectors(bench.netlist_text(tmp_path / "cells.spice"))
+    assert vectors == {"state_decision": "v(xdut.xseq.decision_level)", "state_sel": "v(xdut.sel)"}
+    with pytest.raises(ValueError):
+        bench.state_vectors("* no sequencer here\n")

@@ -187,7 +187,8 @@ cycles after the supply ramp, which the macro needs so that the bias lines settl
 integrators start from zero.
 
 The bench runs the 576 cycles in segments of 64 cycles. Each later segment starts from every
-node's voltage where the one before handed over. A segment that stops on 'timestep too small'
+node's voltage where the one before handed over, and its event flip-flops from their states there,
+which .ic does not set. A segment that stops on 'timestep too small'
 keeps its cycles up to the last cycle boundary before the stop, four cycles from there run again
 with a shorter largest step (0.4, 0.3, then 0.2 ns), and the run goes on in normal segments. The
 bench prints how many segments stopped (segment_stops). Before that change a stopped segment was
