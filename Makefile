@@ -1,7 +1,7 @@
 # savquad build and checks
 PYTHON ?= python3
-# run_minutes of the modulator bench at tt (a hand run with two to six other runs side by side), see the README
-MODULATOR_MINUTES := 90
+# run_minutes of the modulator bench at tt (signoff sim with four to ten other runs side by side), see the README
+MODULATOR_MINUTES := 55
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out signoff/corners.toml signoff/savquad.limits.toml,$(CONFIGS))
 

@@ -156,9 +156,9 @@ Operating conditions
      - CLK cycles
 
 RST_N must be held low for the first 32 cycles after the supply ramp, so that the bias lines
-settle and the integrators start from zero. The whole-circuit runs below hold it low for those 32
-cycles and judge the 512 cycles that follow a 64-cycle lead-in (96 cycles in the spectrum plot's
-earlier run). From the ramp, the common modes of
+settle and the integrators start from zero. The whole-circuit bench holds it low for those 32
+cycles and judges the 512 cycles that follow a 64-cycle lead-in. The runs named below, on earlier
+commits, used a 96-cycle lead-in. From the ramp, the common modes of
 both OTAs are within 20 mV after 45 to 53 cycles (row startup). TRIM is read only while RST_N is
 low, so a new code needs a reset.
 

@@ -218,7 +218,9 @@ added the two cases at the end.
        generator; CI took 180 minutes on a docs-only change, past the 120 a landing allows.
      - blocks CI
      - In the whole-circuit benches the sequencer and seven of the eight stage-2 delay cells run as
-       XSPICE digital models with the kit's Liberty delays, with ``set xtrtol=15`` and KLU; the
-       sequencer's power comes from its kit cells on the run's own P1 and COMP. The bootstrapped
-       switches stay as they are.
-     - 64-cycle comparisons (README, run time); CI's minutes
+       XSPICE digital models with the kit's Liberty delays, with ``set xtrtol=15`` and KLU, and each
+       segment takes over the flip-flops' states. The sequencer's power comes from its kit cells on
+       the run's own P1 and COMP. The model, settle, ota_loop and comparator benches were cut to
+       their essential work. The bootstrapped switches stay as they are.
+     - 64-cycle and segment comparisons, the block benches before and after (README, run time);
+       CI's minutes

@@ -71,9 +71,9 @@ Sequencer as XSPICE gates slowed the whole circuit down
    the corner, behind kit inverters at every port. The loop ran as with the kit cells (decisions
    equal and stage outputs within 4 mV for the first 26 active cycles at tt), but the run took
    longer. In a 16-cycle run at tt the time points rose from 2,816 to 6,843 and the Newton
-   iterations from 13,281 to 26,800: every event makes the analog solver stop at it and restart
-   with a short step, and those restarts fall in the busiest part of each phase edge. The modulator
-   bench keeps the kit-cell sequencer.
+   iterations from 13,281 to 26,800. The cause, found later, is that ngspice drops the truncation
+   tolerance to 1 for every XSPICE device. With ``set xtrtol=15`` the whole-circuit benches now run
+   the sequencer as events, 21% faster than on its kit cells.
 
 RC stage-2 select delay stopped the whole-circuit run
    To save the 64 MOS of the eight sg13g2_dlygate4sd3 cells that hold stage 2 on its old

@@ -27,46 +27,70 @@ made it, the trim procedure and the main plots.
 
 ### On the drawn core
 
-These figures come from one CI run (`bash .ci/run`, clean clone of commit a963b8f, empty HOME,
-79 minutes in all) with the OTA, its core view, the comparator and the first integrator's network
-simulated on their merged extractions and every other block on its schematic. signoff labels the
-rows "schematic" in its table, though its netlist folder holds the drawn blocks as extracted.
+These figures come from one CI run (`bash .ci/run` under `/usr/bin/time -v`, clean clone of
+commit 68c547a, empty HOME, 90.4 minutes and 612.8 CPU minutes in all, exit 0) with the OTA, its
+core view, the bias mirror, the comparator and the first integrator's network simulated on their
+merged extractions and every other block on its schematic. The whole-circuit rows run the
+sequencer and seven stage-2 delay cells as events (see Whole circuit). signoff labels the rows
+"schematic" in its table, though its netlist folder holds the drawn blocks as extracted. It ended
+SIGNOFF OPEN on savquad with 40 of 41 rows met (settling pending), 3 of 3 planted faults caught
+and the goal met; SIGNOFF PASS on signoff/ota.toml and signoff/comparator.toml; SIGNOFF OPEN on
+signoff/stage1_network.toml (settling pending).
 
 | Row | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| function_tt, function (dBFS) | -9.351 | -9.250 | -9.173 | -9.442 | -10.12 to -8.12 |
-| model_agreement (dB) | 0.235 | 0.133 | 0.057 | 0.325 | <= 0.5 |
-| power (mW) | 2.240 | | | | <= 2.5 at tt |
+| function_tt, function (dBFS) | -9.299 | -9.216 | -9.128 | -9.394 | -10.12 to -8.12 |
+| model_agreement (dB) | 0.183 | 0.097 | 0.010 | 0.277 | <= 0.5 |
+| power (mW) | 2.233 | | | | <= 2.5 at tt |
+| settling (ns), merged extraction | 7.64 | 9.27 | 9.82 | 5.60 | <= 9, pending |
+| settling (ns), Magic's per-finger netlist (signoff/stage1_network.toml) | 7.48 | 9.81 | 9.70 | 6.40 | <= 9, pending |
 | ota_gain (dB) | 66.97 | 62.54 | 63.59 | 69.96 | >= 55 |
-| comparator_delay (ns) | 0.491 | 0.797 | 1.031 | 0.331 | <= 1.5 |
+| comparator_delay (ns) | 0.491 | 0.796 | 1.030 | 0.330 | <= 1.5 |
 | loop_phase_margin (deg) | 85.0 | 87.5 | 89.1 | 83.3 | >= 60 |
 | cmfb_phase_margin (deg) | 95.9 | 96.6 | 96.6 | 96.1 | >= 45 |
+| startup (cycles) | 47 | 50 | 53 | 44 | <= 64 |
+| sndr, model (dB) | 77.35 | 77.94 | 77.64 | 77.74 | >= 68 (74 stretch) |
 | loop_phase_margin_p1, own (deg) | 66.9 | 67.7 | 68.0 | 64.6 | >= 60 |
 | loop_phase_margin_stage2, own (deg) | 72.9 | 74.0 | 74.5 | 71.3 | >= 60 |
 | regulator_phase_margin, own (deg) | 57.0 | 58.8 | 55.4 | 53.9 | >= 45 |
 | regulator_phase_margin_stage2, own (deg) | 59.7 | 61.5 | 57.6 | 56.5 | >= 45 |
-| cmfb_phase_margin_stage2, own (deg) | 89.9 | 89.7 | 88.7 | 90.5 | >= 45 |
-| startup (cycles) | 48 | 50 | 53 | 45 | <= 64 |
-| ota_cm_error, own (mV) | 4.29 | 2.84 | 0.10 | 5.10 | <= 20 |
-| ota_cm_error_ff_hot, own (mV), ff at 85 C, 1.08 V | | | | 7.28 | <= 20 |
-| trim_bit_ratio crossings, own (%) | | | 2.17 (-40 C, 1.32 V) | 2.67 (85 C, 1.08 V) | <= 5 |
-| sign rows, own | 0.998, 0.999, 0.991, 0.999, 1 | | | | 0.9 to 1.1 |
+| cmfb_phase_margin_stage2, own (deg) | 89.8 | 89.6 | 88.7 | 90.5 | >= 45 |
+| ota_cm_error, own (mV) | 4.26 | 2.88 | 0.14 | 5.07 | <= 20 |
+| stage2_select_delay, own (ns) | 3.81 | 5.80 | 5.12 | 2.58 | >= 2 |
+| switch_resistance, own (ohm) | 73.6 | 108.1 | 101.8 | 56.3 | <= 150 |
+| sign rows, own | 0.998, 0.999, 1.022, 1.007, 1 | | | | 0.9 to 1.1 |
 
-Whole circuit in that run, four corners side by side with the other benches:
+Over 20 mismatch samples at tt: the image after trim -95.6 to -90.4 dBc (before trim -95.1 to
+-91.2 dBc), ota_psrr 69.9 to 93.8 dB, comparator offset -7.97 to 12.59 mV, trim bits within 3.58%
+of their weights, CiB at mid-code within 0.13% of CiA. The crossings kept as rows held:
+ota_cm_error 7.28 mV at ff, 85 C, 1.08 V, trim bits within 2.16% at ss, -40 C, 1.32 V and 2.66% at
+ff, 85 C, 1.08 V. The logic bench and reset test found 0 failures and 0 unknown outputs, and the
+flow's slack was 2.4525 ns (setup) and 0.1149 ns (hold) with no violation. The comparator's own
+configuration read 0.510, 0.824, 1.058 and 0.343 ns on Magic's per-finger netlist, the OTA's
+66.96, 62.54, 63.58 and 69.96 dB.
 
-| Corner | Minutes | Points per cycle | Iterations per point | Segments run again |
-|---|---|---|---|---|
-| tt | 68.4 | 205.7 | 4.84 | 0 |
-| ss_hot | 77.2 | 198.9 | 5.01 | 2 |
-| ss_cold | 77.8 | 214.3 | 5.17 | 1 |
-| ff_cold | 69.7 | 223.4 | 4.57 | 0 |
+Whole circuit in that run, four corners side by side with the other benches (run_minutes includes
+the model's block simulations and the sequencer's power deck):
 
-Every corner takes more than the 30 minutes aimed at (77.8 at the slowest), within the bench's
-bound then of 114 minutes. In that run the settle bench did not finish within signoff's 30 minutes at any
-corner, with the whole circuit beside it, so settling has no figure on the drawn core from CI.
-The comparator's offset, ota_psrr and the trim's mismatch rows ran over their 20 samples and
-passed. The planted faults were caught: the cascode-bias slip in the bias mirror fails ota_gain,
-the polarity slip fails logic_bench, and the comparator's missing latch via fails its LVS.
+| Corner | tone_dbfs | agree_db | power_mw (sequencer) | Minutes | Points per cycle | Iterations per point | Segments stopped |
+|---|---|---|---|---|---|---|---|
+| tt | -9.2990 | 0.1833 | 2.2327 (0.0126) | 78.6 | 152.6 | 5.56 | 3 |
+| ss_hot | -9.2155 | 0.0967 | 1.9679 (0.0105) | 81.2 | 142.8 | 6.06 | 2 |
+| ss_cold | -9.1282 | 0.0097 | 1.9714 (0.0096) | 81.5 | 144.8 | 5.54 | 0 |
+| ff_cold | -9.3938 | 0.2773 | 2.5143 (0.0156) | 79.5 | 161.2 | 5.26 | 1 |
+
+Against CI on 9d8fe8d, with the whole circuit on transistors, the tone moved by 0.034 dB at tt,
+0.006 dB at ss_hot and 0.039 dB at ff_cold (ss_cold had not finished there), and power at tt by
+0.010 mW. The whole-circuit corners took 78.6 to 81.5 minutes against 137.7 to 140.2, and CI 90.4
+minutes against 180. In signoff's run folders the whole-circuit runs account for 321 of the 556
+minutes that the models configuration's runs took side by side, the model bench's 24 runs for 68,
+start-up for 44, the settle bench for 42 and the clocks bench for 40. The settle figure on the
+per-finger netlist at ff_cold moved from 6.96 to 6.40 ns with the settle bench's new start: the
+largest swap and integration steps kept their times within 0.01 ns, but the slowest of the
+large steps moved from cycle 56 (0.2035 V) to cycle 43 (-0.165 V), since cycle 56's step now
+settled sooner.
+
+The earlier runs below are kept for the history of the figures.
 
 The CI run on commit 340c42a (clean clone, empty HOME), with the bias mirror drawn as well, gave
 these whole-circuit figures before it ended (ss_cold was still running at cycle 576 after 100
@@ -244,7 +268,10 @@ steps below were each compared on the same circuit at tt.
 | lead-in of 64 cycles instead of 96 | 576 cycles in place of 608 | 5% fewer cycles; the record still starts 32 cycles after reset is released, past the start-up row's cycles (45 to 53 from the supply ramp in CI on eb32245) |
 
 The 64-cycle comparisons ran with other simulations side by side on this 8-core machine, so their
-minutes are only comparable with each other. The 608-cycle runs of the lower rows were made by
+minutes are only comparable with each other. A whole run at tt by `signoff sim signoff/savquad.toml
+modulator --corner tt`, on the events before each segment took over the flip-flops' states (the
+same work, but a wrong tone, see Design failures), took 52.3 minutes with four to ten other runs
+beside it, against 59.7 minutes for `make modulator` on 6d1aea5 with three to five. The 608-cycle runs of the lower rows were made by
 hand with the bench (`benches/modulator.py --settings ...`), six to eight runs side by side. The
 earlier full runs (62.6 and 89.8 min) were made on the design as it first landed.
 
@@ -263,8 +290,25 @@ earlier, so the load beside the whole circuit sets much of its pace.
 Every MOS is evaluated at every Newton iteration. With the sequencer (220 MOS) and seven delay
 cells (56) as events, 744 remain in the macro: the 32 bootstrapped switches (352), the rest of the
 clock generator (248), and the OTAs, bias mirror, comparator, plain switches, trim array and DAC
-(144). The events and KLU together took 30% off a 64-cycle run. The next cuts would have to come from the circuit: a leaner bootstrapped switch, or a plain
-switch where the level is fixed.
+(144). The events and KLU together took 30% off a 64-cycle run. The next cuts would have to come
+from the circuit: a leaner bootstrapped switch, or a plain switch where the level is fixed.
+
+### Run time of the block benches
+
+The benches beside the whole circuit set its pace, and in CI on 9d8fe8d they queued behind it for
+four of the eight cores. Each was cut to its essential work, measured against the deck before it
+with `signoff sim -j 1`, one or two runs side by side on this machine. Every figure that a row
+judges was compared at tt and ss_cold (and on mismatch samples where the row has them).
+
+| Bench | Change | Minutes a run, before and after | Figures, before and after |
+|---|---|---|---|
+| model | largest steps of 0.2 to 1 ns where nothing switches (trim, branches, stage 2, gain), 50 ps in the comparator's offset trials, and the trim deck straight to ngspice's transient operating point, which every one of its operating points reached after Newton, gmin and source stepping had failed | 3.8 to 2.1 (tt), 3.3 to 1.8 (ss_cold), 4.0 to 1.7 (sample 1) | capacitors within 0.01 fF, gains within 0.0006 dB, trim code unchanged; sndr within 0.03 dB and the images within 0.27 dB; ripple_spur_dbfs (a stretch row) moved 1.4 dB at tt, as it does for a gain change of 0.0001 dB |
+| trim_match, ota_psrr | the same decks as the model's trim and gain runs | trim 58 to 23 s, gain 25 to 13 s | bits within 0.006 fF; psrr within 0.001 dB |
+| ota_loop | operating point of each AC run from a pseudo-transient of 400 us in place of 1 ms | 8.6 to 4.4 (tt), 8.8 to 4.5 (ss_cold) | every CMC node and output within 0.011 mV of the 1 ms point; phase margins within 0.011 degree, ocm_error equal |
+| comparator | largest step 5 ps in place of 2 ps in the main run, 20 ps in the offset trials | 1.6 to 1.9 before, 0.35 to 0.4 after | decision time within 0.45 ps, kickback within 0.05%, offsets within 24 uV (one bisection step, sample 2) |
+| settle | start at cycle 20 from the DC operating point (1 Tohm from every node to ground, the common modes held at VCM and the summing nodes at VCMI for the first nanosecond) in place of cycle 0 from a supply ramp; reset still released at cycle 25 and cycles 40 to 70 still timed | 8.4 to 6.3 (tt), 8.9 to 6.5 (ss_cold) | t_settle 7.6526 to 7.6425 ns (tt), 9.8211 to 9.8162 ns (ss_cold); every step as large or larger. On Magic's per-finger netlist at tt: 7.4824 ns in 19 minutes |
+| clocks | a largest step above 10 ps was tried and kept out | 6.2 | 15 to 100 ps moved the stage-2 select delay by 2 to 3.6 ps, over the 2 ps held |
+| startup, sign | the logic as events, trapezoidal steps at trtol=15, KLU; the sign bench sets its options after each reset, which had restored gear at reltol=1e-4 | startup ran into its 30 minutes at every corner in CI; 10 at tt after. sign 21.6 to 7.1 at tt | startup 47 cycles at tt (48 in CI on eb32245); sign 0.9983, 0.9987, 1.023, 1.0072 and 1 at tt, against 0.998, 0.999, 0.991, 0.999 and 1 on transistors at gear and reltol=1e-4 |
 
 ## Layout
 
@@ -420,15 +464,12 @@ taken from the DOUT tone ends 12 to 15 LSB off, and a test keeps that case.
 CI prints it. In short:
 
 - The whole-circuit run: a run in one piece stops on 'timestep too small' at a few of stage 2's
-  select edges, 4 to 7 ns into a cycle, at places that move with every change of settings (see
-  Design failures). The cause is not found. The bench runs in segments and hands over past a stop,
-  so every corner runs through, but each corner took 74 to 80 minutes in CI on f837db5
-  (82.7 minutes for the whole of CI) and 88 to 95 minutes on eb32245 with the model bench beside
-  it (115.5 minutes in all, over the 100 aimed at), against the 30 aimed at and the 60 allowed. trtol=15 saved about a
-  fifth in runs side by side, but in CI the other benches beside the whole-circuit runs set their
-  pace, since every simulation here waits on memory as well as on its core. The next cuts must
-  come from the circuit (a leaner bootstrapped switch, plain switches at fixed levels, fewer
-  flip-flop devices) and from the work that CI runs beside the whole circuit.
+  select edges, at places that move with every change of settings (see Design failures). The
+  cause is not found. The bench runs in segments and hands over past a stop, so every corner runs
+  through. With the logic as events each corner took 78.6 to 81.5 minutes in CI on 68c547a, and
+  CI 90.4 minutes in all, within the 100 aimed at for CI but over the 30 aimed at and the 60
+  allowed for a corner. The next cuts must come from the circuit (a leaner bootstrapped switch,
+  plain switches at fixed levels).
 - Settling: the slowest large step takes 9.41 ns at ss_hot and 10.18 ns at ss_cold against 9 ns
   (7.01 ns at tt, 5.98 ns at ff_cold). After the P2 kick one cascode is cut off and its gate needs
   about 5 ns to return at the slow corners, and the summing-node common mode then drifts to the
@@ -454,7 +495,7 @@ On a fresh machine, from the project's root:
 
 | What | Command |
 |---|---|
-| whole modulator at tt, with its spectrum in doc/modulator_tt_spectrum.png (about 90 minutes, measured with two to six other runs side by side; the bench's bound is 145) | `python3 -m pip install -r requirements.txt && make modulator` |
+| whole modulator at tt, with its spectrum in doc/modulator_tt_spectrum.png (about 55 minutes, measured with four to ten other runs side by side; the bench's bound is 145) | `python3 -m pip install -r requirements.txt && make modulator` |
 | tests (model, measurement code, logic) | `python3 -m pip install -r requirements.txt && make test` |
 | everything CI runs | `bash .ci/run` |
 | the logic top through the OpenROAD flow, with its slack (about 5 minutes) | `make flow` |
