@@ -174,11 +174,11 @@ class Liberty:
             raise ValueError("a Liberty table has the wrong number of values")
         return slews, loads, [values[row * len(loads):(row + 1) * len(loads)] for row in range(len(slews))]
 
-    def look_up(self, cell, pin, table, load, related=None, kinds=None):
-        """Largest value of table over the arcs into pin (from related, of the kinds given) at SLEW and load."""
+    def look_up(self, cell, pin, table, load, related=None):
+        """Largest value of table over the arcs into pin (from related, if given) at SLEW and load."""
         found = []
-        for source, kind, tables in self.arcs.get((cell, pin), []):
-            if (related and source != related) or (kinds and kind not in kinds) or table not in tables:
+        for source, _, tables in self.arcs.get((cell, pin), []):
+            if (related and source != related) or table not in tables:
                 continue
             found.append(interpolate(*tables[table], SLEW, load))
         if not found:
@@ -198,21 +198,24 @@ def interpolate(slews, loads, values, slew, load):
     return low + (high - low) * across
 
 
-def fanout_loads(instances, kit, liberty, clock_generator):
-    """Load in pF on every net: the pins it drives in the sequencer and, for an output, in the clock generator."""
-    loads = {}
-    for cell, _, connected in instances:
-        model, pins, output = EVENT_CELLS[cell]
-        for pin in pins:
-            pin = pin.lstrip("~")
-            loads[connected[pin]] = loads.get(connected[pin], WIRE) + liberty.capacitance[cell, pin]
+def output_fanout(kit, clock_generator):
+    """(cell, pin, net) of every kit-cell pin in the clock generator on one of the sequencer's outputs."""
+    fanout = []
     for line in Path(clock_generator).read_text().splitlines():
         words = line.split()
         if not words or not words[0].upper().startswith("X") or words[-1] not in kit:
             continue
-        for port, net in zip(kit[words[-1]][0], words[1:-1]):
-            if net in OUTPUTS and (words[-1], port) in liberty.capacitance:
-                loads[net] = loads.get(net, WIRE) + liberty.capacitance[words[-1], port]
+        fanout += [(words[-1], port, net) for port, net in zip(kit[words[-1]][0], words[1:-1]) if net in OUTPUTS]
+    return fanout
+
+
+def fanout_loads(instances, liberty, fanout):
+    """Load in pF on every net: the pins it drives in the sequencer and, for an output, in the clock generator."""
+    loads = {}
+    pins = [(cell, pin.lstrip("~"), connected[pin.lstrip("~")]) for cell, _, connected in instances
+            for pin in EVENT_CELLS[cell][1]]
+    for cell, pin, net in pins + fanout:
+        loads[net] = loads.get(net, WIRE) + liberty.capacitance[cell, pin]
     return loads
 
 
@@ -226,11 +229,10 @@ def event_spice(instances, kit, liberty_folder, clock_generator):
     unknown = sorted({cell for cell, _, _ in instances if cell not in EVENT_CELLS})
     if unknown:
         raise ValueError("no event model for " + ", ".join(unknown))
-    cells = sorted({cell for cell, _, _ in instances})
-    libraries = {corner: Liberty(Path(liberty_folder) / "lib" / name, cells + ["sg13g2_inv_1", "sg13g2_nor2_1", "sg13g2_nand2_1",
-                                                                        "sg13g2_a21oi_1", "sg13g2_dlygate4sd3_1"])
-                 for corner, name in LIBERTY.items()}
-    loads = {corner: fanout_loads(instances, kit, library, clock_generator) for corner, library in libraries.items()}
+    fanout = output_fanout(kit, clock_generator)
+    cells = sorted({cell for cell, _, _ in instances} | {cell for cell, _, _ in fanout})
+    libraries = {corner: Liberty(Path(liberty_folder) / "lib" / name, cells) for corner, name in LIBERTY.items()}
+    loads = {corner: fanout_loads(instances, library, fanout) for corner, library in libraries.items()}
     drivers = {connected[EVENT_CELLS[cell][2]]: (cell, EVENT_CELLS[cell][2]) for cell, _, connected in instances}
     missing = [port for port in OUTPUTS if port not in drivers]
     if missing:
@@ -322,7 +324,7 @@ def delay_chain_events(text, kit, liberty_folder):
         net = dict(zip(ports, body[found[0]].split()[1:-1]))["X"]
     if len(chain) < 2:
         raise ValueError(f"no chain of {DELAY_CELL} from SEL in clock_generator")
-    replaced, kept = chain[:-1], chain[-1]
+    replaced = chain[:-1]
     last = dict(zip(ports, body[replaced[-1]].split()[1:-1]))["X"]
     libraries = {corner: Liberty(Path(liberty_folder) / "lib" / name, [DELAY_CELL]) for corner, name in LIBERTY.items()}
     load = {corner: library.capacitance[DELAY_CELL, "A"] + WIRE for corner, library in libraries.items()}
