@@ -34,9 +34,11 @@ START = 5e-9
 RELEASE = 32
 
 # Trapezoidal steps at reltol=1e-3 kept the decisions of a gear run at reltol=1e-4 in a third of the
-# time, and a truncation tolerance of 15 saves a fifth more over the full record. A looser
-# tolerance stops more often, so the recovery segments after a stop run at the default one.
-SETTINGS = "method=trap reltol=1e-3 trtol=15"
+# time, and a truncation tolerance of 15 saves a fifth more over the full record. A charge
+# tolerance of 2e-14 takes a tenth of the Newton iterations off and kept the stages nearer a run at
+# reltol=1e-4 than the default did; 1e-13 stopped within five cycles. A looser tolerance stops more
+# often, so the recovery segments after a stop run at the default ones.
+SETTINGS = "method=trap reltol=1e-3 trtol=15 chgtol=2e-14"
 RECOVERY_SETTINGS = "method=trap reltol=1e-3"
 MAX_STEP = 0.5e-9
 
