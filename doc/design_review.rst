@@ -221,6 +221,7 @@ added the two cases at the end.
        XSPICE digital models with the kit's Liberty delays, with ``set xtrtol=15`` and KLU, and each
        segment takes over the flip-flops' states. The sequencer's power comes from its kit cells on
        the run's own P1 and COMP. The model, settle, ota_loop and comparator benches were cut to
-       their essential work. The bootstrapped switches stay as they are.
+       their essential work. The clock generator's inner logic as events was tried and dropped,
+       because its bridges doubled the time points. The bootstrapped switches stay as they are.
      - 64-cycle and segment comparisons, the block benches before and after (README, run time);
        CI's minutes

@@ -331,3 +331,17 @@ Event states lost at the segment handover
    (stage 1 jumped to 0.394 V in cycle 64). The event sequencer now takes each flip-flop's starting
    state as a parameter, the decision register is bridged to a node where the run can read it, and
    each later segment starts from the states at the handover.
+
+Flow bench timed out on a slower machine
+   The landing CI of 1fd9241 ran for 117 minutes and failed on one row only: the flow bench had
+   not ended after its 15 minutes. Its bound came from a run with little beside it (about 4.5
+   minutes on two threads), but in CI it runs beside the whole-circuit runs, where it took 14.2
+   minutes here on 68c547a, and longer on the landing machine. The bound is now 30 minutes.
+
+Layouts built side by side clashed in the kit's temporary files
+   CI builds the drawn blocks side by side. The first such build stopped in stage1_network.py,
+   because the kit's PCell library writes its preprocessed modules under fixed names in the
+   temporary folder and another layout script's KLayout had just removed one. Each PCell run now
+   has a temporary folder of its own, and each cached PCell is written under its own name and then
+   moved into place. The five GDS files came out with the same polygons and labels as a build one
+   after another.

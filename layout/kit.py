@@ -4,6 +4,7 @@ import hashlib
 import json
 import os
 import subprocess
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -50,12 +51,18 @@ def pcell(pcell_name, name, **params):
     out = BUILD / "pcells" / f"{pcell_name}_{key}.gds"
     if not out.exists():
         out.parent.mkdir(parents=True, exist_ok=True)
-        spec = {"pcell": pcell_name, "name": "device", "params": params, "out": str(out)}
-        result = subprocess.run(["klayout", "-zz", "-r", str(Path(__file__).with_name("pcell_klayout.py"))],
-                                env={**klayout_env(), "PCELL_SPEC": json.dumps(spec)},
-                                capture_output=True, text=True)
-        if result.returncode != 0 or not out.exists():
+        # Layout scripts run side by side and share this cache, so each PCell is written under a
+        # name of its own and moved into place whole. The kit's PCell library writes its
+        # preprocessed modules to fixed names in the temporary folder, so each run has its own.
+        part = out.with_name(f"{out.stem}.{os.getpid()}.part.gds")
+        spec = {"pcell": pcell_name, "name": "device", "params": params, "out": str(part)}
+        with tempfile.TemporaryDirectory() as scratch:
+            result = subprocess.run(["klayout", "-zz", "-r", str(Path(__file__).with_name("pcell_klayout.py"))],
+                                    env={**klayout_env(), "PCELL_SPEC": json.dumps(spec), "TMPDIR": scratch},
+                                    capture_output=True, text=True)
+        if result.returncode != 0 or not part.exists():
             raise SystemExit(f"kit: {pcell_name} {params} failed\n{result.stdout}{result.stderr}")
+        os.replace(part, out)
     cell = gdstk.read_gds(str(out)).top_level()[0]
     cell.name = name
     # The PCells' own texts ("well", "sub!") would join unrelated wells by name in the extraction.

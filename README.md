@@ -266,9 +266,14 @@ steps below were each compared on the same circuit at tt.
 | `.option klu` | the same four runs: 411.5 s against 424.9 s, and 323.8 s against 337.6 s with the events | 3 to 4% saved; decisions equal, stages within 0.1 mV |
 | seven of the eight stage-2 delay cells as one XSPICE delay, their Liberty delays summed | cycles 0 to 63 at tt, beside the events run with KLU: 268.4 s against 292.4 s | 8% saved; all 63 decisions equal to the all-transistor run; stage 2's selects fell 4.659 ns into cycle 32, against 4.630 ns on transistors |
 | lead-in of 64 cycles instead of 96 | 576 cycles in place of 608 | 5% fewer cycles; the record still starts 32 cycles after reset is released, past the start-up row's cycles (45 to 53 from the supply ramp in CI on eb32245) |
+| the clock generator's inner logic as XSPICE models too (dropped): 55 of its 90 cells, all but those that drive its ports or sense the phases and selects, with Liberty delays at each net's load | cycles 0 to 63 at tt, two runs side by side: 545.3 s, 16,642 points and 66,678 iterations against 495.4 s, 9,243 and 45,408 | 10% slower although 154 MOS fewer: every edge through one of the 27 bridges into the drivers is a breakpoint, and the points nearly doubled |
+| only the vectors that the record needs saved, in place of every node for the handover (dropped) | the same 64 cycles, two runs side by side: 479.3 s against 481.2 s, the same points and iterations | no gain |
+| charge tolerance chgtol=2e-14 in place of the default 1e-14 | the same 64 cycles against a run at reltol=1e-4 (26,967 points): 7,756 points and 41,200 iterations against 9,243 and 45,408; all 64 decisions equal to the tighter run's, and at every cycle end stage 1 within 1.04 mV and stage 2 within 6.23 mV of it, against 3.43 and 12.96 mV at the default | 9% fewer iterations. At 3e-14: 37,900 iterations, but 7.10 and 25.59 mV; at 1e-13 the run stopped in cycle 4, and with abstol at 1e-10 or 1e-9 as well (the default is 1e-12) in cycles 8 and 43 |
 
 The 64-cycle comparisons ran with other simulations side by side on this 8-core machine, so their
-minutes are only comparable with each other. A whole run at tt by `signoff sim signoff/savquad.toml
+minutes are only comparable with each other. The machine's own pace also changes by the hour: the
+same 64-cycle deck took 268 s one morning beside one other run and 431 s at noon mostly alone, so a
+change is judged on points and iterations, or on runs side by side. A whole run at tt by `signoff sim signoff/savquad.toml
 modulator --corner tt`, on the events before each segment took over the flip-flops' states (the
 same work, but a wrong tone, see Design failures), took 52.3 minutes with four to ten other runs
 beside it, against 59.7 minutes for `make modulator` on 6d1aea5 with three to five. The 608-cycle runs of the lower rows were made by
@@ -291,7 +296,9 @@ Every MOS is evaluated at every Newton iteration. With the sequencer (220 MOS) a
 cells (56) as events, 744 remain in the macro: the 32 bootstrapped switches (352), the rest of the
 clock generator (248), and the OTAs, bias mirror, comparator, plain switches, trim array and DAC
 (144). The events and KLU together took 30% off a 64-cycle run. The next cuts would have to come
-from the circuit: a leaner bootstrapped switch, or a plain switch where the level is fixed.
+from the circuit: a leaner bootstrapped switch, or a plain switch where the level is fixed. The
+clock generator's remaining logic does not pay as events, because every edge through a bridge
+into its drivers is a breakpoint (table above).
 
 ### Run time of the block benches
 
