@@ -336,7 +336,10 @@ Flow bench timed out on a slower machine
    The landing CI of 1fd9241 ran for 117 minutes and failed on one row only: the flow bench had
    not ended after its 15 minutes. Its bound came from a run with little beside it (about 4.5
    minutes on two threads), but in CI it runs beside the whole-circuit runs, where it took 14.2
-   minutes here on 68c547a, and longer on the landing machine. The bound is now 30 minutes.
+   minutes here on 68c547a, and longer on the landing machine. This machine's own pace also
+   varies: a later CI here ran the whole-circuit segments at 0.57 of the pace of the run on
+   68c547a, with 9% fewer Newton iterations. The flow's bound is now 45 minutes, the settle
+   bench's on Magic's netlists 90 and the whole circuit's 180.
 
 Layouts built side by side clashed in the kit's temporary files
    CI builds the drawn blocks side by side. The first such build stopped in stage1_network.py,
