@@ -28,7 +28,7 @@ made it, the trim procedure and the main plots.
 ### On the drawn core
 
 These figures come from one CI run (`bash .ci/run` under `/usr/bin/time -v`, clean clone of
-commit 68c547a, empty HOME, 90.4 minutes and 612.8 CPU minutes in all, exit 0) with the OTA, its
+commit d31826d, empty HOME, 105.9 minutes and 766.4 CPU minutes in all, exit 0) with the OTA, its
 core view, the bias mirror, the comparator and the first integrator's network simulated on their
 merged extractions and every other block on its schematic. The whole-circuit rows run the
 sequencer and seven stage-2 delay cells as events (see Whole circuit). signoff labels the rows
@@ -39,9 +39,9 @@ signoff/stage1_network.toml (settling pending).
 
 | Row | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| function_tt, function (dBFS) | -9.299 | -9.216 | -9.128 | -9.394 | -10.12 to -8.12 |
-| model_agreement (dB) | 0.183 | 0.097 | 0.010 | 0.277 | <= 0.5 |
-| power (mW) | 2.233 | | | | <= 2.5 at tt |
+| function_tt, function (dBFS) | -9.346 | -9.220 | -9.076 | -9.387 | -10.12 to -8.12 |
+| model_agreement (dB) | 0.231 | 0.101 | 0.043 | 0.271 | <= 0.5 |
+| power (mW) | 2.236 | | | | <= 2.5 at tt |
 | settling (ns), merged extraction | 7.64 | 9.27 | 9.82 | 5.60 | <= 9, pending |
 | settling (ns), Magic's per-finger netlist (signoff/stage1_network.toml) | 7.48 | 9.81 | 9.70 | 6.40 | <= 9, pending |
 | ota_gain (dB) | 66.97 | 62.54 | 63.59 | 69.96 | >= 55 |
@@ -74,21 +74,24 @@ the model's block simulations and the sequencer's power deck):
 
 | Corner | tone_dbfs | agree_db | power_mw (sequencer) | Minutes | Points per cycle | Iterations per point | Segments stopped |
 |---|---|---|---|---|---|---|---|
-| tt | -9.2990 | 0.1833 | 2.2327 (0.0126) | 78.6 | 152.6 | 5.56 | 3 |
-| ss_hot | -9.2155 | 0.0967 | 1.9679 (0.0105) | 81.2 | 142.8 | 6.06 | 2 |
-| ss_cold | -9.1282 | 0.0097 | 1.9714 (0.0096) | 81.5 | 144.8 | 5.54 | 0 |
-| ff_cold | -9.3938 | 0.2773 | 2.5143 (0.0156) | 79.5 | 161.2 | 5.26 | 1 |
+| tt | -9.3463 | 0.2306 | 2.2358 (0.0132) | 92.4 | 131.6 | 5.31 | 0 |
+| ss_hot | -9.2199 | 0.1010 | 1.9680 (0.0097) | 95.3 | 116.2 | 6.30 | 0 |
+| ss_cold | -9.0755 | 0.0431 | 1.9730 (0.0105) | 95.8 | 111.4 | 6.92 | 2 |
+| ff_cold | -9.3874 | 0.2710 | 2.5166 (0.0156) | 93.3 | 138.2 | 5.13 | 0 |
 
-Against CI on 9d8fe8d, with the whole circuit on transistors, the tone moved by 0.034 dB at tt,
-0.006 dB at ss_hot and 0.039 dB at ff_cold (ss_cold had not finished there), and power at tt by
-0.010 mW. The whole-circuit corners took 78.6 to 81.5 minutes against 137.7 to 140.2, and CI 90.4
-minutes against 180. In signoff's run folders the whole-circuit runs account for 321 of the 556
-minutes that the models configuration's runs took side by side, the model bench's 24 runs for 68,
-start-up for 44, the settle bench for 42 and the clocks bench for 40. The settle figure on the
-per-finger netlist at ff_cold moved from 6.96 to 6.40 ns with the settle bench's new start: the
-largest swap and integration steps kept their times within 0.01 ns, but the slowest of the
-large steps moved from cycle 56 (0.2035 V) to cycle 43 (-0.165 V), since cycle 56's step now
-settled sooner.
+This run has the whole circuit's charge tolerance at 2e-14 (see Run time). Against CI on 68c547a
+the tone moved by 0.047, 0.004, 0.053 and 0.006 dB (tt, ss_hot, ss_cold, ff_cold) and power at tt
+by 0.003 mW; every other row read the same figure. The Newton iterations per cycle fell by 4 to
+18% (699, 732, 771 and 709 against 848, 865, 802 and 848), but the corners took 92.4 to 95.8
+minutes against 78.6 to 81.5, and CI 105.9 minutes against 90.4, over the 100 that CI should keep
+to. The machine ran slower that day: in signoff's run folders the benches that had not changed
+took 19 to 67% longer than on 68c547a, start-up alone 4% less (the model bench's 24 runs 104
+minutes against 68, the settle bench on Magic's netlists 162 against 128, the clocks bench 51
+against 40), and the same 64-cycle deck took 268 s one morning and 431 s at noon. The settle figures are those of the run on
+68c547a to the last digit. On 68c547a the per-finger figure at ff_cold had moved from 6.96 to 6.40
+ns with the settle bench's new start: the largest swap and integration steps kept their times
+within 0.01 ns, but cycle 56's step (0.2035 V) settled sooner, so the slowest large step is now
+cycle 43's (-0.165 V).
 
 The earlier runs below are kept for the history of the figures.
 
@@ -268,7 +271,7 @@ steps below were each compared on the same circuit at tt.
 | lead-in of 64 cycles instead of 96 | 576 cycles in place of 608 | 5% fewer cycles; the record still starts 32 cycles after reset is released, past the start-up row's cycles (45 to 53 from the supply ramp in CI on eb32245) |
 | the clock generator's inner logic as XSPICE models too (dropped): 55 of its 90 cells, all but those that drive its ports or sense the phases and selects, with Liberty delays at each net's load | cycles 0 to 63 at tt, two runs side by side: 545.3 s, 16,642 points and 66,678 iterations against 495.4 s, 9,243 and 45,408 | 10% slower although 154 MOS fewer: every edge through one of the 27 bridges into the drivers is a breakpoint, and the points nearly doubled |
 | only the vectors that the record needs saved, in place of every node for the handover (dropped) | the same 64 cycles, two runs side by side: 479.3 s against 481.2 s, the same points and iterations | no gain |
-| charge tolerance chgtol=2e-14 in place of the default 1e-14 | the same 64 cycles against a run at reltol=1e-4 (26,967 points): 7,756 points and 41,200 iterations against 9,243 and 45,408; all 64 decisions equal to the tighter run's, and at every cycle end stage 1 within 1.04 mV and stage 2 within 6.23 mV of it, against 3.43 and 12.96 mV at the default | 9% fewer iterations. At 3e-14: 37,900 iterations, but 7.10 and 25.59 mV; at 1e-13 the run stopped in cycle 4, and with abstol at 1e-10 or 1e-9 as well (the default is 1e-12) in cycles 8 and 43 |
+| charge tolerance chgtol=2e-14 in place of the default 1e-14 | the same 64 cycles against a run at reltol=1e-4 (26,967 points): 7,756 points and 41,200 iterations against 9,243 and 45,408; all 64 decisions equal to the tighter run's, and at every cycle end stage 1 within 1.04 mV and stage 2 within 6.23 mV of it, against 3.43 and 12.96 mV at the default | 9% fewer iterations; over the whole record in CI on d31826d 4 to 18% fewer a cycle, and the tone within 0.053 dB of CI's run on 68c547a. At 3e-14: 37,900 iterations, but 7.10 and 25.59 mV; at 1e-13 the run stopped in cycle 4, and with abstol at 1e-10 or 1e-9 as well (the default is 1e-12) in cycles 8 and 43 |
 
 The 64-cycle comparisons ran with other simulations side by side on this 8-core machine, so their
 minutes are only comparable with each other. The machine's own pace also changes by the hour: the
@@ -474,7 +477,8 @@ CI prints it. In short:
   select edges, at places that move with every change of settings (see Design failures). The
   cause is not found. The bench runs in segments and hands over past a stop, so every corner runs
   through. With the logic as events each corner took 78.6 to 81.5 minutes in CI on 68c547a, and
-  CI 90.4 minutes in all, within the 100 aimed at for CI but over the 30 aimed at and the 60
+  CI 90.4 minutes in all; on d31826d, with 4 to 18% fewer iterations but on a slower day, 92.4 to
+  95.8 minutes and CI 105.9, over the 100 aimed at for CI as well as the 30 aimed at and the 60
   allowed for a corner. The next cuts must come from the circuit (a leaner bootstrapped switch,
   plain switches at fixed levels).
 - Settling: the slowest large step takes 9.41 ns at ss_hot and 10.18 ns at ss_cold against 9 ns
