@@ -342,9 +342,9 @@ Flow bench timed out on a slower machine
    bench's on Magic's netlists 90 and the whole circuit's 180.
 
 Layouts built side by side clashed in the kit's temporary files
-   CI builds the drawn blocks side by side. The first such build stopped in stage1_network.py,
-   because the kit's PCell library writes its preprocessed modules under fixed names in the
-   temporary folder and another layout script's KLayout had just removed one. Each PCell run now
-   has a temporary folder of its own, and each cached PCell is written under its own name and then
-   moved into place. The five GDS files came out with the same polygons and labels as a build one
-   after another.
+   CI builds the drawn blocks side by side. A first such build, in a copy of the tree, stopped in
+   stage1_network.py, because the kit's PCell library writes its preprocessed modules under fixed
+   names in the temporary folder and another layout script's KLayout had just removed one. Each
+   PCell run now has a temporary folder of its own, and each cached PCell is written under its own
+   name and then moved into place. The five GDS files came out with the same polygons and labels
+   as a build one after another.
